@@ -1,0 +1,43 @@
+Rubias channel gain and upper bandwidth
+* ============================================================================
+* ac.sp - channel gain at 100 Hz and upper -3 dB point
+* ============================================================================
+.include $ROOT/netlist/rubias.spice
+
+* ---------------------------------------------------------------- supply and reference
+vdd     vdd    0  {vdd}
+vref    refsrc 0  0.6
+rref    refsrc ref 100k
+
+* ---------------------------------------------------------------- electrode
+vsig    sig    0  dc 0 ac 1
+relec   sig    in 1meg noisy=0
+celec   sig    in 47n
+
+* ---------------------------------------------------------------- channel and next stage
+xdut    vdd 0 in ref out rubias
+cload   out    0  1p
+
+.control
+op
+let supply_ua = -i(vdd) * 1e6
+let out_v = v(out)
+echo "supply_ua = $&supply_ua"
+echo "out_v = $&out_v"
+
+* A dead bias draws almost nothing and still gives a clean response, so the
+* run is voided below a third of the budgeted supply current.
+if supply_ua < 1.5
+  echo "Error: supply current $&supply_ua uA, the bias has not started"
+else
+  ac dec 50 10m 1meg
+  let gain = db(v(out) / v(in))
+  meas ac gain_db find gain at=100
+  let corner_db = gain_db - 3.0103
+  meas ac fh_hz when gain=$&corner_db fall=last
+  let fh_khz = fh_hz / 1000
+  echo "fh_khz = $&fh_khz"
+end
+.endc
+
+.end

@@ -1,0 +1,60 @@
+Rubias bias core power-up into the OTA
+* ============================================================================
+* bias.sp - bias core power-up, tail current and headroom
+* ============================================================================
+
+* ---------------------------------------------------------------- supply
+vdd   vdd  0    pwl(0 0 10u {vdd})
+vss   vss  0    0
+vcore vdd  vddc 0
+
+* ---------------------------------------------------------------- bias core
+xbias vddc vss vref tailc vbpc vbn vbnc rubias_bias
+vtail tailc tail 0
+
+* ---------------------------------------------------------------- OTA load
+xota  vdd vss inp inn out tail vbpc vbn vbnc rubias_ota
+vcm   cm   0    0.6
+rinp  cm   inp  100k
+rinn  cm   inn  100k
+cload out  vss  1p
+
+.control
+save v(tail) i(vtail) i(vcore)
++ @m.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vds]  @m.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vds]  @m.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vds]       @m.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xbias.xref.xm1.msky130_fd_pr__nfet_01v8[vds]        @m.xbias.xref.xm1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vds]        @m.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+
+* The large sink gates on vbn take a few hundred microseconds to charge, so
+* the figures are taken over the last 100 us of 1 ms.
+tran 1u 1m 0 2u
+
+meas tran itail     avg i(vtail) from=0.9m to=1m
+meas tran itail_mid avg i(vtail) from=0.4m to=0.5m
+meas tran icore     avg i(vcore) from=0.9m to=1m
+meas tran vtail     avg v(tail)  from=0.9m to=1m
+
+let last = length(time) - 1
+let head_tail = @m.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
+let head_casc = @m.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
+let head_mr1  = @m.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vds][last] - @m.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vdsat][last]
+let head_m1   = @m.xbias.xref.xm1.msky130_fd_pr__nfet_01v8[vds][last] - @m.xbias.xref.xm1.msky130_fd_pr__nfet_01v8[vdsat][last]
+let head_m2   = @m.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vds][last] - @m.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vdsat][last]
+
+let itail_ua = itail * 1e6
+let drift_pct = 100 * (itail - itail_mid) / itail
+let icore_ua = icore * 1e6
+echo "itail_ua = $&itail_ua"
+echo "itail_drift_pct = $&drift_pct"
+echo "icore_ua = $&icore_ua"
+echo "vtail_v = $&vtail"
+echo "headroom_tail_v = $&head_tail"
+echo "headroom_tailcasc_v = $&head_casc"
+echo "headroom_mr1_v = $&head_mr1"
+echo "headroom_m1_v = $&head_m1"
+echo "headroom_m2_v = $&head_m2"
+.endc
+
+.end

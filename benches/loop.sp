@@ -1,0 +1,48 @@
+Rubias loop gain by current injection at the OTA output
+* ============================================================================
+* loop.sp - loop gain and phase margin of the closed channel
+* ============================================================================
+
+* ---------------------------------------------------------------- supply
+vdd    vdd  0    {vdd}
+vss    vss  0    0
+
+* ---------------------------------------------------------------- sources
+vsig   sig  0    0
+relec  sig  in   1meg noisy=0
+celec  sig  in   47n
+vrefin refs 0    0.6
+rref   refs ref  100k
+
+* ---------------------------------------------------------------- channel
+* The channel is built from its blocks so that a 0 V probe can split the OTA
+* output from the feedback network. A series voltage source would misread
+* the loop, because the OTA output resistance is far above the load's.
+xbias  vdd  vss  vref tail vbpc vbn vbnc rubias_bias
+xota   vdd  vss  ref  x    ota  tail vbpc vbn vbnc rubias_ota
+vprobe ota  out  0
+xfb    vss  in   x    out  rubias_feedback
+cload  out  vss  1p
+iinj   0    out  dc 0 ac 1
+
+.control
+op
+
+ac dec 40 1 10meg
+
+* current injection: T = -i_ota / i_feedback, with i_feedback = 1 + i_ota
+let loop = -i(vprobe) / (1 + i(vprobe))
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac fc when loop_db=0 fall=1
+meas ac phase_fc find loop_deg at=fc
+meas ac loop_100hz_db find loop_db at=100
+
+let pm_deg = 180 + phase_fc
+let fc_khz = fc / 1e3
+echo "pm_deg = $&pm_deg"
+echo "fc_khz = $&fc_khz"
+echo "loop_100hz_db = $&loop_100hz_db"
+.endc
+
+.end

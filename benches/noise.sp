@@ -1,0 +1,36 @@
+Rubias channel input-referred noise
+* ============================================================================
+* noise.sp - input-referred noise from 1 Hz to 1 kHz
+* ============================================================================
+.include $ROOT/netlist/rubias.spice
+.options sparse
+
+* ---------------------------------------------------------------- supply and reference
+vdd     vdd    0  {vdd}
+vref    refsrc 0  0.6
+rref    refsrc ref 100k
+
+* ---------------------------------------------------------------- electrode, noiseless
+vsig    sig    0  dc 0 ac 1
+relec   sig    in 1meg noisy=0
+celec   sig    in 47n
+
+* ---------------------------------------------------------------- channel and next stage
+xdut    vdd 0 in ref out rubias
+cload   out    0  1p
+
+.control
+op
+let supply_ua = -i(vdd) * 1e6
+echo "supply_ua = $&supply_ua"
+
+if supply_ua < 1.5
+  echo "Error: supply current $&supply_ua uA, the bias has not started"
+else
+  noise v(out) vsig dec 50 1 1k
+  let vn_uvrms = inoise_total * 1e6
+  echo "vn_uvrms = $&vn_uvrms"
+end
+.endc
+
+.end

@@ -1,0 +1,1 @@
+"""Rubias measurement and model code."""

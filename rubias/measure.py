@@ -1,0 +1,66 @@
+# ============================================================================
+# measure.py - bandwidth and worst-corner measurements
+# ============================================================================
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A response or a set of figures that cannot give the measurement."""
+
+
+def upper_3db_hz(frequency, response, reference_hz=100.0):
+    """Upper -3 dB frequency of a band-pass response, relative to |H| at reference_hz.
+
+    Log-log interpolation between the two points around the crossing.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 3:
+        raise MeasureError("frequency and response must be equal 1-D arrays of 3 points or more")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("frequency must be positive and increasing")
+    if not frequency[0] <= reference_hz <= frequency[-1]:
+        raise MeasureError(f"reference {reference_hz} Hz lies outside the sweep")
+
+    log_f = np.log10(frequency)
+    log_m = np.log10(magnitude)
+    reference = np.interp(np.log10(reference_hz), log_f, log_m)
+    target = reference - 0.5 * np.log10(2.0)
+
+    start = np.searchsorted(frequency, reference_hz)
+    below = np.nonzero(log_m[start:] < target)[0]
+    if below.size == 0:
+        raise MeasureError("response never falls 3 dB below its reference level")
+    index = start + below[0]
+    if index == 0:
+        raise MeasureError("response is already 3 dB down at the sweep's start")
+
+    fraction = (log_m[index - 1] - target) / (log_m[index - 1] - log_m[index])
+    return 10 ** (log_f[index - 1] + fraction * (log_f[index] - log_f[index - 1]))
+
+
+def worst_corner(figures, minimum=None, maximum=None):
+    """Corner whose figure has the least margin to its limits, and that figure.
+
+    figures maps corner name to value. With only a maximum the highest value is
+    worst, with only a minimum the lowest. With both, margins are taken as a
+    share of the window so that either side can win.
+    """
+    if not figures:
+        raise MeasureError("no figures to choose from")
+    if minimum is None and maximum is None:
+        raise MeasureError("a worst corner needs a minimum, a maximum or both")
+    for corner, value in figures.items():
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"corner {corner} has no finite figure")
+
+    def margin(value):
+        sides = []
+        if minimum is not None:
+            sides.append(value - minimum)
+        if maximum is not None:
+            sides.append(maximum - value)
+        return min(sides)
+
+    corner = min(figures, key=lambda name: margin(figures[name]))
+    return corner, figures[corner]
