@@ -1,4 +1,4 @@
-Rubias bias core power-up into the OTA
+Rubias bias core power-up into the channel
 * ============================================================================
 * bias.sp - bias core power-up, tail current and headroom
 * ============================================================================
@@ -12,12 +12,17 @@ vcore vdd  vddc 0
 xbias vddc vss vref tailc vbpc vbn vbnc rubias_bias
 vtail tailc tail 0
 
-* ---------------------------------------------------------------- OTA load
-xota  vdd vss inp inn out tail vbpc vbn vbnc rubias_ota
-vcm   cm   0    0.6
-rinp  cm   inp  100k
-rinn  cm   inn  100k
-cload out  vss  1p
+* ---------------------------------------------------------------- OTA and feedback network
+xota  vdd vss ref x out tail vbpc vbn vbnc rubias_ota
+xfb   vss in x out rubias_feedback
+cload out vss 1p
+
+* ---------------------------------------------------------------- reference input and electrode
+vrefin refsrc 0   0.6
+rref   refsrc ref 100k
+vsig   sig    0   0
+relec  sig    in  1meg
+celec  sig    in  47n
 
 .control
 save v(tail) i(vtail) i(vcore)
