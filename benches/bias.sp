@@ -41,10 +41,11 @@ meas tran itail_mid avg i(vtail) from=0.4m to=0.5m
 meas tran icore     avg i(vcore) from=0.9m to=1m
 meas tran vtail     avg v(tail)  from=0.9m to=1m
 
+* MR1 must stay in triode, so its margin is VDSAT - VDS.
 let last = length(time) - 1
 let head_tail = @m.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
 let head_casc = @m.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
-let head_mr1  = @m.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vds][last] - @m.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vdsat][last]
+let triode_mr1 = @m.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vdsat][last] - @m.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vds][last]
 let head_m1   = @m.xbias.xref.xm1.msky130_fd_pr__nfet_01v8[vds][last] - @m.xbias.xref.xm1.msky130_fd_pr__nfet_01v8[vdsat][last]
 let head_m2   = @m.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vds][last] - @m.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vdsat][last]
 
@@ -57,7 +58,7 @@ echo "icore_ua = $&icore_ua"
 echo "vtail_v = $&vtail"
 echo "headroom_tail_v = $&head_tail"
 echo "headroom_tailcasc_v = $&head_casc"
-echo "headroom_mr1_v = $&head_mr1"
+echo "triode_margin_mr1_v = $&triode_mr1"
 echo "headroom_m1_v = $&head_m1"
 echo "headroom_m2_v = $&head_m2"
 .endc
