@@ -98,7 +98,7 @@ def simulate(process):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(folder / "gmid.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "gmid.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=environment, timeout=300)
+                              env=environment)
     text = (folder / "gmid.log").read_text()
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|aborted|timestep too small", text):
         raise RuntimeError(f"ngspice failed for {process}, see {folder / 'gmid.log'}")
@@ -221,7 +221,7 @@ def main():
         with ThreadPoolExecutor(max_workers=2) as pool:
             try:
                 list(pool.map(simulate, CORNERS))
-            except (RuntimeError, subprocess.TimeoutExpired) as error:
+            except RuntimeError as error:
                 print(f"error: {error}", file=sys.stderr)
                 return 1
 

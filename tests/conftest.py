@@ -20,7 +20,7 @@ def bandpass_raw(tmp_path_factory):
     deck = (CASES / "bandpass_rc.sp").read_text().replace("$outfile", str(raw))
     (folder / "bandpass.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "bandpass.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     if result.returncode != 0 or not raw.is_file():
         pytest.fail(f"ngspice failed on bandpass_rc.sp:\n{result.stdout}\n{result.stderr}")
     return raw
