@@ -21,7 +21,7 @@ cload out vss 1p
 vrefin refsrc 0   0.6
 rref   refsrc ref 100k
 vsig   sig    0   0
-relec  sig    in  1meg
+relec  sig    in  1meg noisy=0
 celec  sig    in  47n
 
 .control

@@ -11,7 +11,7 @@ rref    refsrc ref 100k
 
 * ---------------------------------------------------------------- electrode, 1 mV at 100 Hz
 vsig    sig    0  sin(0 1m 100)
-relec   sig    in 1meg
+relec   sig    in 1meg noisy=0
 celec   sig    in 47n
 
 * ---------------------------------------------------------------- channel and next stage

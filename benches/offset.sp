@@ -11,7 +11,7 @@ rref    refsrc ref 100k
 
 * ---------------------------------------------------------------- electrode
 vsig    sig    0  0
-relec   sig    in 1meg
+relec   sig    in 1meg noisy=0
 celec   sig    in 47n
 
 * ---------------------------------------------------------------- channel and next stage

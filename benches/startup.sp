@@ -23,11 +23,11 @@ xramp   vdd_r 0 in_r ref out_r rubias
 vrefin  refsrc 0 0.6
 rref    refsrc ref 100k
 vsig    sig    0 0
-relec_b sig in_b 1meg
+relec_b sig in_b 1meg noisy=0
 celec_b sig in_b 47n
-relec_d sig in_d 1meg
+relec_d sig in_d 1meg noisy=0
 celec_d sig in_d 47n
-relec_r sig in_r 1meg
+relec_r sig in_r 1meg noisy=0
 celec_r sig in_r 47n
 
 * ---------------------------------------------------------------- next-stage loads
