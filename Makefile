@@ -8,7 +8,7 @@ CORNER  ?= tt_1v8_27c
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff gmid sizes vref-sweep clean
+.PHONY: setup run test pytest signoff gmid sizes vref-sweep crossing clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -44,6 +44,10 @@ sizes: gmid
 
 vref-sweep: setup
 	$(PYTHON) sizing/vref_sweep.py
+
+# ---------------------------------------------------------------- crossings
+crossing: setup
+	$(PYTHON) sweeps/crossing.py
 
 clean:
 	rm -rf build

@@ -43,8 +43,8 @@ def worst_corner(figures, minimum=None, maximum=None):
     """Corner whose figure has the least margin to its limits, and that figure.
 
     figures maps corner name to value. With only a maximum the highest value is
-    worst, with only a minimum the lowest. With both, margins are taken as a
-    share of the window so that either side can win.
+    worst, with only a minimum the lowest. With both, the margin is the
+    distance to the nearer limit, so either side can win.
     """
     if not figures:
         raise MeasureError("no figures to choose from")

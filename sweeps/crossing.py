@@ -1,0 +1,442 @@
+#!/usr/bin/env python3
+# ============================================================================
+# crossing.py - shortest benches at the supply and temperature crossings
+# ============================================================================
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rubias.measure import MeasureError, upper_3db_hz, worst_corner  # noqa: E402
+from rubias.raw import RawFileError, read_raw  # noqa: E402
+
+BUILD = ROOT / "build" / "crossing"
+REPORT = ROOT / "doc" / "crossing.rst"
+LIMITS = ROOT / "signoff" / "rubias.limits.toml"
+
+# ---------------------------------------------------------------------------
+# Run plan
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    cap: str
+
+
+# Res follows cap, because the channel contains no resistor.
+CROSSINGS = (
+    Crossing("ss_1v6_70c",          "ss", 1.6, 70, "high"),
+    Crossing("ff_2v0_0c",           "ff", 2.0,  0, "low"),
+    Crossing("ff_1v6_70c",          "ff", 1.6, 70, "low"),
+    Crossing("ss_1v6_0c_cap_low",   "ss", 1.6,  0, "low"),
+    Crossing("ff_2v0_70c_cap_high", "ff", 2.0, 70, "high"),
+)
+
+BENCHES = ("startup", "loop", "ac")
+PRINTED = {
+    "startup": ("settle_us", "dead_error_pct", "startup_na"),
+    "loop":    ("pm_deg", "fc_khz"),
+    "ac":      ("supply_ua",),
+}
+
+JUDGED = {
+    "settle_us": "startup.settle_us",
+    "pm_deg":    "loop.pm_deg",
+    "gain_db":   "ac.gain_db",
+    "fh_khz":    "ac.fh_khz",
+}
+SUPPORTING = ("dead_error_pct", "startup_na", "fc_khz", "supply_ua")
+FORMATS = {
+    "settle_us":      ".1f",
+    "pm_deg":         ".1f",
+    "gain_db":        ".3f",
+    "fh_khz":         ".3f",
+    "dead_error_pct": ".3g",
+    "startup_na":     ".3g",
+    "fc_khz":         ".3f",
+    "supply_ua":      ".3f",
+}
+
+AC_REFERENCE_HZ = 100.0
+AC_POINTS = 401
+WORKERS = 2
+
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+# The supply guard repeats the ac bench's own, because a dead bias still gives
+# a clean response. A run below it prints an error line and writes no raw file.
+AC_CONTROL = """\
+.control
+op
+let supply_ua = -i(vdd) * 1e6
+echo "supply_ua = $&supply_ua"
+if supply_ua < 1.5
+  echo "Error: supply current $&supply_ua uA, the bias has not started"
+else
+  ac dec 50 10m 1meg
+  set filetype=binary
+  write ac.raw v(out) v(in)
+end
+.endc
+"""
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|failed!|aborted|timestep too small|no such vector"
+                        r"|no such variable|not available or has zero length", re.I)
+FIGURE_LINE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.M)
+ROOT_INCLUDE = re.compile(r"""^\s*\.include\s+["']?\$ROOT/""", re.I)
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
+def gain_db_at(frequency, response, hz):
+    """|response| in dB at hz, interpolated in log frequency and log magnitude."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 2:
+        raise MeasureError("frequency and response must be equal 1-D arrays of 2 points or more")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("frequency must be positive and increasing")
+    if not frequency[0] <= hz <= frequency[-1]:
+        raise MeasureError(f"{hz} Hz lies outside the sweep")
+    if np.any(magnitude <= 0) or not np.all(np.isfinite(magnitude)):
+        raise MeasureError("response must be finite and non-zero")
+    return 20 * float(np.interp(np.log10(hz), np.log10(frequency), np.log10(magnitude)))
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        raise CrossingError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+
+
+def library_section(library, name):
+    """Cards of one section of a model library, with whole paths and called sections written out."""
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if match is None:
+        raise CrossingError(f"{library} has no section {name}")
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from library_section(library.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {library.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def model_header(crossing):
+    text = "\n".join(library_section(kit() / "sky130.lib.spice", crossing.process))
+
+    # The kit pairs passive corners with tt only, so they are swapped into the
+    # ss and ff sections the way signoff does it.
+    swaps = (("res_nom", f"res_{crossing.cap}"),
+             ("cap_nom", f"cap_{crossing.cap}"),
+             ("res_typical__cap_typical", f"res_{crossing.cap}__cap_{crossing.cap}"))
+    for old, new in swaps:
+        if old not in text:
+            raise CrossingError(f"section {crossing.process} names no {old} to replace")
+        text = text.replace(old, new)
+    return text.split("\n")
+
+
+def bench_parts(bench):
+    """Title line and circuit of a bench, without its $ROOT includes."""
+    title, *body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n")
+    body = [line for line in body if not ROOT_INCLUDE.match(line)]
+    if any("$ROOT" in line for line in body):
+        raise CrossingError(f"benches/{bench}.sp refers to $ROOT outside an .include")
+    return title, "\n".join(body)
+
+
+def own_control(body, bench):
+    body, count = re.subn(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?", "", body)
+    if count != 1:
+        raise CrossingError(f"benches/{bench}.sp has {count} control blocks, expected one")
+    body, count = re.subn(r"(?im)^\.end\s*$", "", body)
+    if count != 1:
+        raise CrossingError(f"benches/{bench}.sp has {count} .end lines, expected one")
+    return body.rstrip() + "\n\n" + AC_CONTROL + "\n.end\n"
+
+
+def deck(crossing, bench, netlists):
+    title, body = bench_parts(bench)
+    if bench == "ac":
+        body = own_control(body, bench)
+
+    lines = [title,
+             f"* crossing {crossing.name}: {crossing.process}, {crossing.vdd:g} V, {crossing.temp:g} C, "
+             f"res and cap {crossing.cap}"]
+    lines += model_header(crossing)
+    lines += [".option seed=1",
+              f".temp {crossing.temp:g}",
+              f".param vdd={crossing.vdd:g}"]
+    lines += [f".include {path}" for path in netlists]
+    return "\n".join(lines) + "\n" + body
+
+
+def netlist_state():
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+
+    head = git("rev-parse", "--short", "HEAD").strip()
+    changed = git("status", "--porcelain", "--", "netlist", "benches").strip()
+    return head + (" with uncommitted changes" if changed else "")
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+@dataclass
+class Run:
+    crossing: Crossing
+    bench: str
+    deck: str
+    figures: dict = field(default_factory=dict)
+    failure: str = ""
+
+    @property
+    def folder(self):
+        return BUILD / self.crossing.name / self.bench
+
+
+def printed_figures(text, names):
+    figures = {}
+    for name, value in FIGURE_LINE.findall(text):
+        if name in names:
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                figures[name] = float("nan")
+    for name in names:
+        if name not in figures:
+            raise CrossingError(f"{name} was not printed")
+        if not np.isfinite(figures[name]):
+            raise CrossingError(f"{name} is not a number")
+    return figures
+
+
+def ac_figures(folder):
+    traces = read_raw(folder / "ac.raw", "AC Analysis", ["frequency", "v(out)", "v(in)"], AC_POINTS)
+    frequency = traces["frequency"].real
+    response = traces["v(out)"] / traces["v(in)"]
+    return {"gain_db": gain_db_at(frequency, response, AC_REFERENCE_HZ),
+            "fh_khz": upper_3db_hz(frequency, response, AC_REFERENCE_HZ) / 1e3}
+
+
+def simulate(run):
+    folder = run.folder
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(run.deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    log = folder / "run.log"
+
+    try:
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                  stdout=stream, stderr=subprocess.STDOUT)
+        text = log.read_text()
+        if done.returncode != 0:
+            raise CrossingError(f"ngspice exited with {done.returncode}")
+        if "Compatibility modes selected" not in text:
+            raise CrossingError("ngspice did not read the run's .spiceinit")
+        for line in text.splitlines():
+            if ERROR_LINE.search(line):
+                raise CrossingError(f"ngspice reported '{line.strip()}'")
+        run.figures = printed_figures(text, PRINTED[run.bench])
+        if run.bench == "ac":
+            run.figures.update(ac_figures(folder))
+    except (CrossingError, RawFileError, MeasureError) as error:
+        run.failure = str(error)
+    return run
+
+
+# ---------------------------------------------------------------------------
+# Limits and tables
+# ---------------------------------------------------------------------------
+def limits():
+    rows = tomllib.loads(LIMITS.read_text()).get("spec", [])
+    found = {}
+    for figure, key in JUDGED.items():
+        matches = [row for row in rows if row.get("figure") == key]
+        if len(matches) != 1:
+            raise CrossingError(f"{LIMITS.name} has {len(matches)} rows on {key}, expected one")
+        row = matches[0]
+        if row.get("min") is None and row.get("max") is None:
+            raise CrossingError(f"row {row['name']} on {key} has no limit")
+        found[figure] = (row["name"], row.get("min"), row.get("max"))
+    return found
+
+
+def misses(value, minimum, maximum):
+    return (minimum is not None and value < minimum) or (maximum is not None and value > maximum)
+
+
+def limit_text(minimum, maximum):
+    if minimum is not None and maximum is not None:
+        return f"{minimum:g} to {maximum:g}"
+    return f"at least {minimum:g}" if minimum is not None else f"at most {maximum:g}"
+
+
+def simple_table(headers, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(headers), rule, *map(line, rows), rule])
+
+
+def tables(figures, bounds):
+    def cell(crossing, figure):
+        value = figures[crossing.name][figure]
+        text = format(value, FORMATS[figure])
+        if figure in bounds and misses(value, *bounds[figure][1:]):
+            text += " (miss)"
+        return text
+
+    results = simple_table(
+        ["crossing", "process", "vdd (V)", "temp (C)", "cap", *JUDGED],
+        [[crossing.name, crossing.process, f"{crossing.vdd:.1f}", f"{crossing.temp:g}", crossing.cap,
+          *(cell(crossing, figure) for figure in JUDGED)] for crossing in CROSSINGS])
+
+    worst_rows = []
+    for figure, (row, minimum, maximum) in bounds.items():
+        name, value = worst_corner({name: values[figure] for name, values in figures.items()}, minimum, maximum)
+        verdict = "missed" if misses(value, minimum, maximum) else "met"
+        worst_rows.append([figure, row, limit_text(minimum, maximum), name, format(value, FORMATS[figure]), verdict])
+    worst = simple_table(["figure", "row", "limit", "worst crossing", "value", "result"], worst_rows)
+
+    supporting = simple_table(
+        ["crossing", *SUPPORTING],
+        [[crossing.name, *(cell(crossing, figure) for figure in SUPPORTING)] for crossing in CROSSINGS])
+    return results, worst, supporting, any(row[-1] == "missed" for row in worst_rows)
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+def report(results, worst, supporting, state, seconds):
+    rule = ".. " + "=" * 75
+    title = "Rubias supply and temperature crossings"
+    return f"""\
+{rule}
+.. crossing.rst - written by sweeps/crossing.py, do not edit
+{rule}
+
+{"=" * len(title)}
+{title}
+{"=" * len(title)}
+
+This file is generated by sweeps/crossing.py through ``make crossing`` and
+is rewritten on every run. The figures come from the schematic, simulated
+on the netlists of commit {state}.
+
+1 Crossings
+===========
+
+The sign-off corners tie slow transistors to 1.6 V and 0 C and fast
+transistors to 2.0 V and 70 C. The specification allows any supply from 1.6
+to 2.0 V at any temperature from 0 to 70 C, so the shortest bench of each
+block is also run where supply and temperature cross against the process.
+The MIM capacitor corners are run against the opposite transistors as well.
+Res follows cap, because the channel contains no resistor.
+
+2 Results
+=========
+
+The judged figures of every crossing are listed in the table below. A figure
+outside its limit is marked as a miss.
+
+{results}
+
+The worst crossing of each figure, taken by its margin to the limits of the
+row named, is given in the table below.
+
+{worst}
+
+The benches also print the figures below, which are recorded without a limit.
+
+{supporting}
+
+3 Method
+========
+
+Each crossing runs three benches, each in its own folder under
+build/crossing/ on one ngspice thread, with two runs at a time. A deck holds
+the kit's model section for the process with its passive corner swapped in,
+the temperature, the supply parameter, every netlist/\\*.spice file and the
+bench's circuit. The startup and loop benches run unchanged. The ac bench's
+control block is replaced by an operating point and an AC sweep from 10 mHz
+to 1 MHz at 50 points a decade, written to a binary raw file. Its gain at
+{AC_REFERENCE_HZ:g} Hz and its upper -3 dB frequency are read from that file
+through rubias.raw.read_raw and rubias.measure.upper_3db_hz. The
+{len(CROSSINGS) * len(BENCHES)} runs took {seconds:.0f} s of wall time.
+"""
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+def main():
+    started = time.monotonic()
+    bounds = limits()
+    netlists = sorted((ROOT / "netlist").glob("*.spice"))
+    if not netlists:
+        raise CrossingError("netlist/ holds no .spice file")
+
+    state = netlist_state()
+    runs = [Run(crossing, bench, deck(crossing, bench, netlists)) for bench in BENCHES for crossing in CROSSINGS]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for run in pool.map(simulate, runs):
+            status = run.failure or ", ".join(f"{name} = {value:.5g}" for name, value in run.figures.items())
+            print(f"{run.crossing.name:22} {run.bench:8} {status}", flush=True)
+
+    seconds = time.monotonic() - started
+    failed = [run for run in runs if run.failure]
+    if failed:
+        print(f"\n{len(failed)} of {len(runs)} runs failed, {REPORT.relative_to(ROOT)} is left as it was:")
+        for run in failed:
+            print(f"  {run.crossing.name} {run.bench}: {run.failure} (see {run.folder / 'run.log'})")
+        return 1
+
+    figures = {crossing.name: {} for crossing in CROSSINGS}
+    for run in runs:
+        figures[run.crossing.name].update(run.figures)
+    results, worst, supporting, missed = tables(figures, bounds)
+    REPORT.write_text(report(results, worst, supporting, state, seconds))
+
+    print(f"\nNetlists of commit {state}, schematic, {seconds:.0f} s of wall time\n")
+    print(results, worst, supporting, sep="\n\n")
+    print(f"\n{'Some figures miss their limits' if missed else 'Every figure meets its limit'}, "
+          f"written to {REPORT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (CrossingError, subprocess.CalledProcessError, OSError) as error:
+        sys.exit(f"crossing: {error}")
