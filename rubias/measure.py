@@ -8,19 +8,33 @@ class MeasureError(ValueError):
     """A response or a set of figures that cannot give the measurement."""
 
 
+def checked_response(frequency, response, hz, least_points):
+    """Frequency and |response| as arrays, after checking that hz lies in a clean sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < least_points:
+        raise MeasureError(f"frequency and response must be equal 1-D arrays of {least_points} points or more")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("frequency must be positive and increasing")
+    if not frequency[0] <= hz <= frequency[-1]:
+        raise MeasureError(f"{hz} Hz lies outside the sweep")
+    if np.any(magnitude <= 0) or not np.all(np.isfinite(magnitude)):
+        raise MeasureError("response must be finite and non-zero")
+    return frequency, magnitude
+
+
+def gain_db_at(frequency, response, hz):
+    """|response| in dB at hz, interpolated in log frequency and log magnitude."""
+    frequency, magnitude = checked_response(frequency, response, hz, 2)
+    return 20 * float(np.interp(np.log10(hz), np.log10(frequency), np.log10(magnitude)))
+
+
 def upper_3db_hz(frequency, response, reference_hz=100.0):
     """Upper -3 dB frequency of a band-pass response, relative to |H| at reference_hz.
 
     Log-log interpolation between the two points around the crossing.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(response))
-    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 3:
-        raise MeasureError("frequency and response must be equal 1-D arrays of 3 points or more")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise MeasureError("frequency must be positive and increasing")
-    if not frequency[0] <= reference_hz <= frequency[-1]:
-        raise MeasureError(f"reference {reference_hz} Hz lies outside the sweep")
+    frequency, magnitude = checked_response(frequency, response, reference_hz, 3)
 
     log_f = np.log10(frequency)
     log_m = np.log10(magnitude)

@@ -10,8 +10,6 @@ looked up by gm/ID from size_ota.py.
 """
 import argparse
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,6 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from rubias.ngspice import SimulationError, run_deck  # noqa: E402
 from rubias.raw import RawFileError, read_raw  # noqa: E402
 
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -90,18 +89,8 @@ def deck(process):
 
 
 def simulate(process):
-    folder = BUILD / process
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "gmid.sp").write_text(deck(process))
-    (folder / "gmid.raw").unlink(missing_ok=True)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(folder / "gmid.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "gmid.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=environment)
-    text = (folder / "gmid.log").read_text()
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|aborted|timestep too small", text):
-        raise RuntimeError(f"ngspice failed for {process}, see {folder / 'gmid.log'}")
+    (BUILD / process / "gmid.raw").unlink(missing_ok=True)
+    run_deck(BUILD / process, "gmid", deck(process))
     return process
 
 
@@ -221,7 +210,7 @@ def main():
         with ThreadPoolExecutor(max_workers=2) as pool:
             try:
                 list(pool.map(simulate, CORNERS))
-            except RuntimeError as error:
+            except SimulationError as error:
                 print(f"error: {error}", file=sys.stderr)
                 return 1
 

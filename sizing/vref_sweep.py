@@ -3,8 +3,6 @@
 # vref_sweep.py - closed-loop temperature sweep of the VTH0 reference
 # ============================================================================
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from rubias.ngspice import SimulationError, run_deck  # noqa: E402
 from rubias.raw import RawFileError, read_raw  # noqa: E402
 
 MODELS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
@@ -40,9 +39,6 @@ TRACES = {"ip":   f"i({IP_VECTOR})",
           "vref": "v(vref)",
           "vr1":  "v(xref.nr)"}
 SWEEP = "temp-sweep"
-
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)|aborted|singular matrix|iteration limit|"
-                     r"not converge|stepping failed|timestep too small|could not find")
 
 
 # ---------------------------------------------------------------------------
@@ -87,17 +83,8 @@ def deck(process):
 
 
 def simulate(process):
-    folder = BUILD / process
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "vref.sp").write_text(deck(process))
-    (folder / "vref.raw").unlink(missing_ok=True)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(folder / "vref.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "vref.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=environment)
-    if done.returncode != 0 or FAILURE.search((folder / "vref.log").read_text()):
-        raise RuntimeError(f"ngspice failed for {process}, see {folder / 'vref.log'}")
+    (BUILD / process / "vref.raw").unlink(missing_ok=True)
+    run_deck(BUILD / process, "vref", deck(process))
     return process
 
 
@@ -143,7 +130,7 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         try:
             list(pool.map(simulate, PROCESSES))
-        except RuntimeError as error:
+        except SimulationError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
 

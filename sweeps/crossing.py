@@ -18,7 +18,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rubias.measure import MeasureError, upper_3db_hz, worst_corner  # noqa: E402
+from rubias.measure import MeasureError, gain_db_at, upper_3db_hz, worst_corner  # noqa: E402
+from rubias.ngspice import SimulationError, run_deck  # noqa: E402
 from rubias.raw import RawFileError, read_raw  # noqa: E402
 
 BUILD = ROOT / "build" / "crossing"
@@ -75,8 +76,6 @@ AC_REFERENCE_HZ = 100.0
 AC_POINTS = 401
 WORKERS = 2
 
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-
 # The supply guard repeats the ac bench's own, because a dead bias still gives
 # a clean response. A run below it prints an error line and writes no raw file.
 AC_CONTROL = """\
@@ -94,8 +93,6 @@ end
 .endc
 """
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|failed!|aborted|timestep too small|no such vector"
-                        r"|no such variable|not available or has zero length", re.I)
 FIGURE_LINE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.M)
 ROOT_INCLUDE = re.compile(r"""^\s*\.include\s+["']?\$ROOT/""", re.I)
 
@@ -107,21 +104,6 @@ class CrossingError(RuntimeError):
 # ---------------------------------------------------------------------------
 # Measurement
 # ---------------------------------------------------------------------------
-def gain_db_at(frequency, response, hz):
-    """|response| in dB at hz, interpolated in log frequency and log magnitude."""
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(response))
-    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 2:
-        raise MeasureError("frequency and response must be equal 1-D arrays of 2 points or more")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise MeasureError("frequency must be positive and increasing")
-    if not frequency[0] <= hz <= frequency[-1]:
-        raise MeasureError(f"{hz} Hz lies outside the sweep")
-    if np.any(magnitude <= 0) or not np.all(np.isfinite(magnitude)):
-        raise MeasureError("response must be finite and non-zero")
-    return 20 * float(np.interp(np.log10(hz), np.log10(frequency), np.log10(magnitude)))
-
-
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
@@ -246,31 +228,14 @@ def ac_figures(folder):
 
 
 def simulate(run):
-    folder = run.folder
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(run.deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    log = folder / "run.log"
-
+    if run.folder.exists():
+        shutil.rmtree(run.folder)
     try:
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                  stdout=stream, stderr=subprocess.STDOUT)
-        text = log.read_text()
-        if done.returncode != 0:
-            raise CrossingError(f"ngspice exited with {done.returncode}")
-        if "Compatibility modes selected" not in text:
-            raise CrossingError("ngspice did not read the run's .spiceinit")
-        for line in text.splitlines():
-            if ERROR_LINE.search(line):
-                raise CrossingError(f"ngspice reported '{line.strip()}'")
+        text = run_deck(run.folder, "run", run.deck)
         run.figures = printed_figures(text, PRINTED[run.bench])
         if run.bench == "ac":
-            run.figures.update(ac_figures(folder))
-    except (CrossingError, RawFileError, MeasureError) as error:
+            run.figures.update(ac_figures(run.folder))
+    except (SimulationError, CrossingError, RawFileError, MeasureError) as error:
         run.failure = str(error)
     return run
 

@@ -4,9 +4,8 @@
 import numpy as np
 import pytest
 
-from rubias.measure import MeasureError
+from rubias.measure import MeasureError, gain_db_at
 from rubias.raw import read_raw
-from sweeps.crossing import gain_db_at
 
 
 def test_flat_band_gain():
