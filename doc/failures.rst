@@ -54,5 +54,28 @@ The channel bench at ss_1v6_0c gives -8.3 dB, because the output sits at the
 1.6 V rail for the whole 50 ms run. After the supply ramp, x starts near 0 V
 and must be charged to about 0.6 V (12 pC on 21 pF) through the
 pseudo-resistor. At ss and 0 C the pair passes only about 20 pA with 1 V
-across it, so x is still at 0.54 V at 48 ms. The row stands in
-signoff/pending with this figure.
+across it, so x is still at 0.54 V at 48 ms.
+
+A power-up reset was added inside rubias_ota. An NMOS switch holds x on out
+while the bias settles, so the OTA charges Cin as a follower, and a timer
+charged from a scaled copy of I_P releases it 90 to 160 us after power-up.
+The channel bench then gives 39.88 dB at ss_1v6_0c. The steps that failed on
+the way are listed below.
+
+- A switch from x to ref left the output 150 mV low, because with both OTA
+  inputs shorted the output went to a rail and Cf held that step at release.
+- A single switch with its body on vss leaked through ngspice's gmin
+  (1e-12 S across its junction from x to vss), which the pseudo-resistor
+  turned into 548 mV of output offset at tt. The switch bodies were moved
+  into isolated p-wells tied to the switch's own nodes.
+- A switch opened within one time step of the bench put about 50 fC on x
+  through numerical ringing, so the output ended 0.25 V high or at a rail
+  depending on the step. The gate is now bled by a diode chain whose current
+  falls as 1/t, and the switch opens over milliseconds.
+- One isolated device with its body on out rectified the output swing
+  (0.045 dB of gain and -17 mV at ff). Back-to-back pairs replaced it.
+- One back-to-back pair brought the x-to-out resistance down to 3.6e11 Ohm
+  at ff_2v0_70c through its junctions. A second pair in series raised it to
+  4.9e11 Ohm.
+- Without the timer, the release started before x had settled at ff
+  (0.611 V at 50 us, 43 mV of output error), so the timer was kept.

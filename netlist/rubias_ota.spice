@@ -1,5 +1,5 @@
 * ============================================================================
-* rubias_ota.spice - folded-cascode OTA, PMOS input pair
+* rubias_ota.spice - folded-cascode OTA, PMOS input pair, power-up reset
 * ============================================================================
 .subckt rubias_ota vdd vss inp inn out tail vbpc vbn vbnc
 
@@ -29,6 +29,37 @@ xm9  mg   vbpc p1   vdd  sky130_fd_pr__pfet_01v8_lvt w=21 l=4 ad=6.09 as=6.09 pd
 xm10 out  vbpc p2   vdd  sky130_fd_pr__pfet_01v8_lvt w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ matches xm9
 xm7  p1   mg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 9, 200 um2 for flicker
 xm8  p2   mg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xm7
+
+* ---------------------------------------------------------------- power-up reset
+* The switch holds inn on out until the bias has settled, so the OTA charges
+* Cin as a follower instead of through the pseudo-resistor. Each pair sits in
+* its own p-well, tied to its common source, and both p-wells share a deep
+* n-well on out. A junction from inn to vss would leak gmin * 0.6 V in
+* ngspice, which the pseudo-resistor turns into hundreds of mV of offset.
+xrsa  inn    rst    rwell1 rwell1 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, about 75 kOhm for the four at ss_1v6_0c
+xrsb  rmid   rst    rwell1 rwell1 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xrsa
+xrsc  rmid   rst    rwell2 rwell2 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second pair halves the junction conductance across Cf
+xrsd  out    rst    rwell2 rwell2 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xrsc
+
+* reset gate
+* rst follows vdd through xcrs during the ramp. Once the timer fires, the
+* diode chain bleeds it with a current that falls as 1/t, so the switch
+* opens over milliseconds and never within one simulator time step.
+xcrs  rst    vdd    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ one Cin unit, rst reaches about 96% of vdd
+xch1  rst    rst    rc1    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three diodes, switch below 1e-12 S by 30 ms at ss_1v6_0c
+xch2  rc1    rc1    rc2    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain
+xch3  rc2    rc2    rc3    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain
+xen   rc3    timer  vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, only enables the chain
+
+* timer
+xtm1  tm1    vbpc   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ six in series scale I_P down to 10 to 16 nA
+xtm2  tm2    vbpc   tm1    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+xtm3  tm3    vbpc   tm2    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+xtm4  tm4    vbpc   tm3    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+xtm5  tm5    vbpc   tm4    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+xtm6  timer  vbpc   tm5    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+xct0  timer  vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 2 x 1 pF, fires 90 to 160 us after power-up, after inn has settled
+xct1  timer  vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ second plate
 
 * ---------------------------------------------------------------- wire loads
 * Estimated routing capacitance of the undrawn OTA.
