@@ -79,3 +79,14 @@ the way are listed below.
   4.9e11 Ohm.
 - Without the timer, the release started before x had settled at ff
   (0.611 V at 50 us, 43 mV of output error), so the timer was kept.
+
+1.5 Operating point needs true gmin stepping at ss_1v6_0c
+---------------------------------------------------------
+
+With the power-up reset in place, every operating point at ss_1v6_0c prints
+"Dynamic gmin stepping failed" before true gmin stepping converges. The
+reset's gate, timer and switch nodes are held only by leakage in DC, which
+leaves the matrix badly conditioned in the cold, slow corner. The operating
+points still converge to the biased state (the startup bench's op from the
+dead state agrees with the biased one), so the warning is accepted, and the
+crossing run fails only on an abort.

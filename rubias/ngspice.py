@@ -8,8 +8,10 @@ from pathlib import Path
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
+# A failed dynamic gmin step is only a warning: ngspice goes on to true gmin
+# and source stepping, and prints an abort when those fail too.
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|failed!|aborted|singular matrix|iteration limit|"
-                     r"not converge|stepping failed|timestep too small|could not find|"
+                     r"not converge|timestep too small|could not find|"
                      r"no such vector|no such variable|not available or has zero length")
 
 

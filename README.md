@@ -60,6 +60,16 @@ is one back-to-back pair of minimum pfet_01v8 devices, not a stack of two to
 four, because a stack would take seconds to bring x to its operating point
 after power-up.
 
+Even one pair passes only about 20 pA at ss and 0 C, which would leave the
+output at a rail for hundreds of milliseconds after power-up. rubias_ota
+therefore contains a power-up reset. An NMOS switch holds x on out while the
+bias settles, so that the OTA charges Cin as a follower, and a timer charged
+from a scaled copy of I_P releases it 90 to 160 us after power-up. The gate
+is bled through a diode chain, so the switch opens over milliseconds and
+adds no static current. The switch devices are the only NMOS whose bodies
+are not on vss. They sit in isolated p-wells in a deep n-well on out, so that
+no junction connects x to a supply rail.
+
 ## 2 Results
 
 The table below gives each row of the specification with its limit, its
@@ -72,20 +82,24 @@ both on the netlists of this commit.
 | row | limit | tt_1v8_27c | worst, where | bench |
 |---|---|---|---|---|
 | tail_current_tt | stretch, measured only | 2.021 uA | | bias |
-| tail current process spread | within 20% | | 6.6% (goal) | bias |
-| tail current spread over process and 0 to 70 C | stretch, 10% | | 11.4% (goal) | bias |
-| bandwidth | 3 to 8 kHz | 4.76 kHz | 3.89 kHz, ss_1v6_0c at 70 C | ac |
-| gain | 39.5 to 40.5 dB | 39.95 dB | 39.95 dB, ss_1v6_0c | ac |
+| tail current spread over process | within 20% | | 6.6% | bias |
+| tail current spread over process and 0 to 70 C | stretch, 10% | | 11.4% | bias |
+| bandwidth | 3 to 8 kHz | 4.75 kHz | 3.88 kHz, ss_1v6_0c at 70 C | ac |
+| gain | 39.5 to 40.5 dB | 39.96 dB | 39.96 dB, ss_1v6_0c | ac |
 | noise | below 8 uVrms | 3.65 uVrms | 3.72 uVrms, ff_2v0_70c | noise |
-| offset | within 20 mV at 3 sigma | 2.55 mV | tt only, 30 samples | offset |
-| supply_rejection | at least 40 dB | 68.0 dB | 67.3 dB, ff_2v0_70c | psrr |
+| offset | within 20 mV at 3 sigma | 2.54 mV | tt only, 30 samples | offset |
+| supply_rejection | at least 40 dB | 67.0 dB | 65.5 dB, ff_2v0_70c | psrr |
 | power | below 20 uW | 8.58 uW | tt only | channel |
-| function_typical | 39.5 to 40.5 dB | 39.93 dB | tt only | channel |
-| function | 39.5 to 40.5 dB | 39.93 dB | -8.30 dB, ss_1v6_0c (missed) | channel |
+| function_typical | 39.5 to 40.5 dB | 39.90 dB | tt only | channel |
+| function | 39.5 to 40.5 dB | 39.90 dB | 39.88 dB, ss_1v6_0c | channel |
 | stability | at least 55 deg | 90.1 deg | 90.1 deg, ss_1v6_0c | loop |
-| reference_settling | at most 200 us | 7.9 us | 8.2 us, ss_1v6_0c | startup |
+| reference_settling | at most 200 us | 7.6 us | 8.2 us, ss_1v6_0c | startup |
 | model_bandwidth | within 15% | not built | | model |
 | model_noise | stretch, within 1 dB | not built | | model |
+
+The shortest benches of the blocks were also run at the supply and
+temperature crossings that the sign-off corners leave out (`make crossing`).
+Their results are in doc/crossing.rst.
 
 Rows that miss, and parts of the specification that are not built yet,
 stand in signoff/pending with their figures and reasons. CI prints that list.
