@@ -130,7 +130,7 @@ main targets call, installs the Python packages of requirements.txt.
 |---|---|
 | ngspice 45 | every simulation, with the SKY130 models under $PDK_ROOT |
 | signoff | the sign-off command, which runs the benches at every corner and judges them against the locked limits |
-| python3 | sizing scripts and measurement code, with numpy, spicelib, matplotlib and pytest |
+| python3 | sizing scripts and measurement code, with numpy, spicelib and pytest |
 
 Raw files are read with spicelib (`RawRead` in its ngspice dialect) rather
 than a parser of the project's own. Because spicelib accepts a text file
