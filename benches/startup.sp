@@ -12,16 +12,18 @@ vbiased vdd_b 0 {vdd}
 vdead   vdd_d 0 {vdd}
 vramp   vdd_r 0 pwl(0 0 10u {vdd})
 
-xbiased vdd_b 0 in_b ref out_b rubias
-xdead   vdd_d 0 in_d ref out_d rubias
-xramp   vdd_r 0 in_r ref out_r rubias
+xbiased vdd_b 0 in_b ref_b out_b rubias
+xdead   vdd_d 0 in_d ref_d out_d rubias
+xramp   vdd_r 0 in_r ref_r out_r rubias
 
 .nodeset v(xbiased.xbias.vbp)={vdd-0.6} v(xbiased.vref)=0.82
 .nodeset v(xdead.xbias.vbp)={vdd} v(xdead.vref)=0
 
-* ---------------------------------------------------------------- reference input and electrodes
+* ---------------------------------------------------------------- reference inputs and electrodes
 vrefin  refsrc 0 0.6
-rref    refsrc ref 100k
+rref_b  refsrc ref_b 100k
+rref_d  refsrc ref_d 100k
+rref_r  refsrc ref_r 100k
 vsig    sig    0 0
 relec_b sig in_b 1meg noisy=0
 celec_b sig in_b 47n

@@ -13,7 +13,7 @@
 xp1  n1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_P into M1, lvt for headroom at ss_1v6_0c
 xp2  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode on the M2 side
 xp3  na   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_P into MA
-xp5  vref vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_P into MC, the output branch
+xp4  vref vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_P into MC, the output branch
 
 * ---------------------------------------------------------------- beta-multiplier
 * V_R1 = VGS1 - VGS2 is PTAT through the 8:1 density ratio. MR1 stays in

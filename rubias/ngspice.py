@@ -16,8 +16,54 @@ FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|failed!|aborted|singular matrix|
 
 
 class SimulationError(RuntimeError):
-    """An ngspice run that exited badly or reported an error."""
+    """An ngspice run that exited badly or reported an error, or a deck that cannot be written."""
 
+
+# ---------------------------------------------------------------------------
+# Models
+# ---------------------------------------------------------------------------
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+
+
+def library_section(library, name):
+    """Cards of one section of a model library, with whole paths and called sections written out."""
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if match is None:
+        raise SimulationError(f"{library} has no section {name}")
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from library_section(library.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {library.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def model_header(process, passive=None):
+    """Model cards of one process section, with its resistor and capacitor corner, as lines.
+
+    The kit pairs passive corners with tt only, so a passive corner ("high" or
+    "low") is swapped into the section the way signoff does it.
+    """
+    text = "\n".join(library_section(kit() / "sky130.lib.spice", process))
+    if passive is not None:
+        swaps = (("res_nom", f"res_{passive}"),
+                 ("cap_nom", f"cap_{passive}"),
+                 ("res_typical__cap_typical", f"res_{passive}__cap_{passive}"))
+        for old, new in swaps:
+            if old not in text:
+                raise SimulationError(f"section {process} names no {old} to replace")
+            text = text.replace(old, new)
+    return text.split("\n")
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
 
 def run_deck(folder, name, text):
     """Write folder/name.sp, run it in batch mode on one thread, return its log text.

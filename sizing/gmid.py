@@ -9,7 +9,6 @@ temperature. The tables are read back through rubias.raw.read_raw and can be
 looked up by gm/ID from size_ota.py.
 """
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,10 +18,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rubias.ngspice import SimulationError, run_deck  # noqa: E402
+from rubias.ngspice import SimulationError, model_header, run_deck  # noqa: E402
 from rubias.raw import RawFileError, read_raw  # noqa: E402
 
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 BUILD = ROOT / "build" / "gmid"
 
 # ---------------------------------------------------------------------------
@@ -61,7 +59,7 @@ def junctions(width):
 
 def deck(process):
     lines = [f"gm/ID sweep, {process}",
-             f".lib {LIBRARY} {process}",
+             *model_header(process),
              f".temp {CORNERS[process]:g}",
              "",
              "vgs gn 0 0",

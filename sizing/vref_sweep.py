@@ -2,7 +2,6 @@
 # ============================================================================
 # vref_sweep.py - closed-loop temperature sweep of the VTH0 reference
 # ============================================================================
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,10 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rubias.ngspice import SimulationError, run_deck  # noqa: E402
+from rubias.ngspice import SimulationError, model_header, run_deck  # noqa: E402
 from rubias.raw import RawFileError, read_raw  # noqa: E402
 
-MODELS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 NETLIST = ROOT / "netlist" / "rubias_vref.spice"
 BUILD   = ROOT / "build" / "vref"
 
@@ -23,7 +21,7 @@ BUILD   = ROOT / "build" / "vref"
 # Sweep plan
 # ---------------------------------------------------------------------------
 # FET corner and the resistor and capacitor corner that signoff pairs with it
-PROCESSES = {"tt": "nom", "ss": "high", "ff": "low"}
+PROCESSES = {"tt": None, "ss": "high", "ff": "low"}
 VDD       = 1.8       # V
 T_START   = 0.0       # C
 T_STOP    = 70.0      # C
@@ -44,23 +42,9 @@ SWEEP = "temp-sweep"
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-def model_files(process):
-    passive = PROCESSES[process]
-    continuous = [f"parameters_fet_{process}", f"parameters_res_{passive}", f"parameters_cap_{passive}",
-                  "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
-                  "models_capacitors"]
-    return ([MODELS / "continuous" / f"{name}.spice" for name in continuous]
-            + [MODELS / "corners" / f"{process}.spice", MODELS / "corners" / process / "specialized_cells.spice"])
-
-
 def deck(process):
-    lines = [f"rubias_vref temperature sweep, {process}, {VDD:g} V",
-             ".param MC_MM_SWITCH=0",
-             ".param MC_PR_SWITCH=0",
-             ".param corner_factor=1",
-             ".param process_mc_factor=1",
-             ".param mismatch_factor=1"]
-    lines += [f".include {path}" for path in model_files(process)]
+    lines = [f"rubias_vref temperature sweep, {process}, {VDD:g} V"]
+    lines += model_header(process, PROCESSES[process])
     lines += [f".include {NETLIST}",
               "",
               f"vdd  vdd 0 {VDD:g}",

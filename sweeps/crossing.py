@@ -2,7 +2,6 @@
 # ============================================================================
 # crossing.py - shortest benches at the supply and temperature crossings
 # ============================================================================
-import os
 import re
 import shutil
 import subprocess
@@ -19,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rubias.measure import MeasureError, gain_db_at, upper_3db_hz, worst_corner  # noqa: E402
-from rubias.ngspice import SimulationError, run_deck  # noqa: E402
+from rubias.ngspice import SimulationError, model_header, run_deck  # noqa: E402
 from rubias.raw import RawFileError, read_raw  # noqa: E402
 
 BUILD = ROOT / "build" / "crossing"
@@ -102,47 +101,8 @@ class CrossingError(RuntimeError):
 
 
 # ---------------------------------------------------------------------------
-# Measurement
-# ---------------------------------------------------------------------------
-# ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-def kit():
-    if not os.environ.get("PDK_ROOT"):
-        raise CrossingError("PDK_ROOT is not set")
-    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-
-
-def library_section(library, name):
-    """Cards of one section of a model library, with whole paths and called sections written out."""
-    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
-    if match is None:
-        raise CrossingError(f"{library} has no section {name}")
-    for line in match[1].split("\n"):
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
-            yield from library_section(library.parent / words[1], words[2])
-        elif line.startswith(".include "):
-            yield f".include {library.parent / words[1]}"
-        elif line.startswith("."):
-            yield line
-
-
-def model_header(crossing):
-    text = "\n".join(library_section(kit() / "sky130.lib.spice", crossing.process))
-
-    # The kit pairs passive corners with tt only, so they are swapped into the
-    # ss and ff sections the way signoff does it.
-    swaps = (("res_nom", f"res_{crossing.cap}"),
-             ("cap_nom", f"cap_{crossing.cap}"),
-             ("res_typical__cap_typical", f"res_{crossing.cap}__cap_{crossing.cap}"))
-    for old, new in swaps:
-        if old not in text:
-            raise CrossingError(f"section {crossing.process} names no {old} to replace")
-        text = text.replace(old, new)
-    return text.split("\n")
-
-
 def bench_parts(bench):
     """Title line and circuit of a bench, without its $ROOT includes."""
     title, *body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n")
@@ -170,7 +130,7 @@ def deck(crossing, bench, netlists):
     lines = [title,
              f"* crossing {crossing.name}: {crossing.process}, {crossing.vdd:g} V, {crossing.temp:g} C, "
              f"res and cap {crossing.cap}"]
-    lines += model_header(crossing)
+    lines += model_header(crossing.process, crossing.cap)
     lines += [".option seed=1",
               f".temp {crossing.temp:g}",
               f".param vdd={crossing.vdd:g}"]
@@ -403,5 +363,5 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CrossingError, subprocess.CalledProcessError, OSError) as error:
+    except (CrossingError, SimulationError, subprocess.CalledProcessError, OSError) as error:
         sys.exit(f"crossing: {error}")

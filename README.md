@@ -93,7 +93,7 @@ both on the netlists of this commit.
 | function_typical | 39.5 to 40.5 dB | 39.90 dB | tt only | channel |
 | function | 39.5 to 40.5 dB | 39.90 dB | 39.88 dB, ss_1v6_0c | channel |
 | stability | at least 55 deg | 90.1 deg | 90.1 deg, ss_1v6_0c | loop |
-| reference_settling | at most 200 us | 7.6 us | 8.2 us, ss_1v6_0c | startup |
+| reference_settling | at most 200 us | 7.9 us | 8.2 us, ss_1v6_0c | startup |
 | model_bandwidth | within 15% | not built | | model |
 | model_noise | stretch, within 1 dB | not built | | model |
 
