@@ -8,7 +8,7 @@ CORNER  ?= tt_1v8_27c
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff gmid sizes vref-sweep crossing clean
+.PHONY: setup run test pytest signoff gmid sizes vref-sweep crossing mismatch clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -45,9 +45,12 @@ sizes: gmid
 vref-sweep: setup
 	$(PYTHON) sizing/vref_sweep.py
 
-# ---------------------------------------------------------------- crossings
+# ---------------------------------------------------------------- recorded runs
 crossing: setup
 	$(PYTHON) sweeps/crossing.py
+
+mismatch: setup
+	$(PYTHON) sweeps/mismatch.py
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 Rubias bias core power-up into the channel
 * ============================================================================
-* bias.sp - bias core power-up, tail current and headroom
+* bias.sp - bias core power-up and tail current
 * ============================================================================
 
 * ---------------------------------------------------------------- supply
@@ -25,29 +25,21 @@ relec  sig    in  1meg noisy=0
 celec  sig    in  47n
 
 .control
-save v(tail) i(vtail) i(vcore)
-+ @m.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vds]  @m.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vds]  @m.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vds]       @m.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xbias.xref.xm1.msky130_fd_pr__nfet_01v8[vds]        @m.xbias.xref.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vds]        @m.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+save v(tail) v(vref) v(vbpc) v(vbn) v(vbnc) i(vtail) i(vcore)
 
 * The large sink gates on vbn take a few hundred microseconds to charge, so
-* the figures are taken over the last 100 us of 1 ms.
+* the figures are taken over the last 100 us of 1 ms. Only the core's ports
+* are probed, because the extracted core renumbers its devices.
 tran 1u 1m 0 2u
 
 meas tran itail     avg i(vtail) from=0.9m to=1m
 meas tran itail_mid avg i(vtail) from=0.4m to=0.5m
 meas tran icore     avg i(vcore) from=0.9m to=1m
 meas tran vtail     avg v(tail)  from=0.9m to=1m
-
-* MR1 must stay in triode, so its margin is VDSAT - VDS.
-let last = length(time) - 1
-let head_tail = @m.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
-let head_casc = @m.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
-let triode_mr1 = @m.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vdsat][last] - @m.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vds][last]
-let head_m1   = @m.xbias.xref.xm1.msky130_fd_pr__nfet_01v8[vds][last] - @m.xbias.xref.xm1.msky130_fd_pr__nfet_01v8[vdsat][last]
-let head_m2   = @m.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vds][last] - @m.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vdsat][last]
+meas tran vref      avg v(vref)  from=0.9m to=1m
+meas tran vbpc      avg v(vbpc)  from=0.9m to=1m
+meas tran vbn       avg v(vbn)   from=0.9m to=1m
+meas tran vbnc      avg v(vbnc)  from=0.9m to=1m
 
 let itail_ua = itail * 1e6
 let drift_pct = 100 * (itail - itail_mid) / itail
@@ -56,11 +48,10 @@ echo "itail_ua = $&itail_ua"
 echo "itail_drift_pct = $&drift_pct"
 echo "icore_ua = $&icore_ua"
 echo "vtail_v = $&vtail"
-echo "headroom_tail_v = $&head_tail"
-echo "headroom_tailcasc_v = $&head_casc"
-echo "triode_margin_mr1_v = $&triode_mr1"
-echo "headroom_m1_v = $&head_m1"
-echo "headroom_m2_v = $&head_m2"
+echo "vref_v = $&vref"
+echo "vbpc_v = $&vbpc"
+echo "vbn_v = $&vbn"
+echo "vbnc_v = $&vbnc"
 .endc
 
 .end

@@ -12,11 +12,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from rubias.figures import FigureError, printed_figures, simple_table  # noqa: E402
 from rubias.measure import MeasureError, gain_db_at, upper_3db_hz, worst_corner  # noqa: E402
 from rubias.ngspice import SimulationError, model_header, run_deck  # noqa: E402
 from rubias.raw import RawFileError, read_raw  # noqa: E402
@@ -48,7 +47,7 @@ CROSSINGS = (
 
 BENCHES = ("startup", "loop", "ac")
 PRINTED = {
-    "startup": ("settle_us", "dead_error_pct", "startup_na"),
+    "startup": ("settle_us", "dead_vref_v"),
     "loop":    ("pm_deg", "fc_khz"),
     "ac":      ("supply_ua",),
 }
@@ -59,14 +58,13 @@ JUDGED = {
     "gain_db":   "ac.gain_db",
     "fh_khz":    "ac.fh_khz",
 }
-SUPPORTING = ("dead_error_pct", "startup_na", "fc_khz", "supply_ua")
+SUPPORTING = ("dead_vref_v", "fc_khz", "supply_ua")
 FORMATS = {
     "settle_us":      ".1f",
     "pm_deg":         ".1f",
     "gain_db":        ".3f",
     "fh_khz":         ".3f",
-    "dead_error_pct": ".3g",
-    "startup_na":     ".3g",
+    "dead_vref_v":    ".4f",
     "fc_khz":         ".3f",
     "supply_ua":      ".3f",
 }
@@ -92,7 +90,6 @@ end
 .endc
 """
 
-FIGURE_LINE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.M)
 ROOT_INCLUDE = re.compile(r"""^\s*\.include\s+["']?\$ROOT/""", re.I)
 
 
@@ -163,22 +160,6 @@ class Run:
         return BUILD / self.crossing.name / self.bench
 
 
-def printed_figures(text, names):
-    figures = {}
-    for name, value in FIGURE_LINE.findall(text):
-        if name in names:
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                figures[name] = float("nan")
-    for name in names:
-        if name not in figures:
-            raise CrossingError(f"{name} was not printed")
-        if not np.isfinite(figures[name]):
-            raise CrossingError(f"{name} is not a number")
-    return figures
-
-
 def ac_figures(folder):
     traces = read_raw(folder / "ac.raw", "AC Analysis", ["frequency", "v(out)", "v(in)"], AC_POINTS)
     frequency = traces["frequency"].real
@@ -195,7 +176,7 @@ def simulate(run):
         run.figures = printed_figures(text, PRINTED[run.bench])
         if run.bench == "ac":
             run.figures.update(ac_figures(run.folder))
-    except (SimulationError, CrossingError, RawFileError, MeasureError) as error:
+    except (SimulationError, CrossingError, FigureError, RawFileError, MeasureError) as error:
         run.failure = str(error)
     return run
 
@@ -207,9 +188,10 @@ def limits():
     rows = tomllib.loads(LIMITS.read_text()).get("spec", [])
     found = {}
     for figure, key in JUDGED.items():
-        matches = [row for row in rows if row.get("figure") == key]
+        # A crossing is one run without mismatch, so rows over samples are left out.
+        matches = [row for row in rows if row.get("figure") == key and "samples" not in row]
         if len(matches) != 1:
-            raise CrossingError(f"{LIMITS.name} has {len(matches)} rows on {key}, expected one")
+            raise CrossingError(f"{LIMITS.name} has {len(matches)} unsampled rows on {key}, expected one")
         row = matches[0]
         if row.get("min") is None and row.get("max") is None:
             raise CrossingError(f"row {row['name']} on {key} has no limit")
@@ -225,13 +207,6 @@ def limit_text(minimum, maximum):
     if minimum is not None and maximum is not None:
         return f"{minimum:g} to {maximum:g}"
     return f"at least {minimum:g}" if minimum is not None else f"at most {maximum:g}"
-
-
-def simple_table(headers, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(headers), rule, *map(line, rows), rule])
 
 
 def tables(figures, bounds):

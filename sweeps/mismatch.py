@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+# ============================================================================
+# mismatch.py - fixed-seed mismatch record of the channel
+# ============================================================================
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rubias.figures import FigureError, printed_figures, sample_statistics, simple_table  # noqa: E402
+
+CONFIG = "signoff/rubias.toml"
+REPORT = ROOT / "doc" / "mismatch.rst"
+SAMPLES = 30
+SAMPLE_FOLDER = re.compile(r"^(?P<point>.+)_sample_(?P<index>\d+)$")
+NETLIST_LINE = re.compile(r"^Not a sign-off\. (?P<netlist>.+?); runs in ", re.M)
+
+
+class MismatchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Run plan
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Record:
+    bench: str
+    corner: str
+    at: str
+    figures: tuple
+    formats: tuple
+
+
+RECORDS = (
+    Record("bias",    "tt_1v8_27c", "",        ("itail_ua", "vref_v"),               (".4f", ".4f")),
+    Record("startup", "ss_1v6_0c",  "",        ("settle_us", "vref_v"),              (".2f", ".4f")),
+    Record("ac",      "tt_1v8_27c", "",        ("fh_khz", "gain_db", "supply_ua"),   (".3f", ".3f", ".3f")),
+    Record("ac",      "ss_1v6_0c",  "",        ("fh_khz", "gain_db", "supply_ua"),   (".3f", ".3f", ".3f")),
+    Record("ac",      "ff_2v0_70c", "",        ("fh_khz", "gain_db", "supply_ua"),   (".3f", ".3f", ".3f")),
+    Record("offset",  "tt_1v8_27c", "temp=27,70", ("vos_mv",),                       (".2f",)),
+)
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+def simulate(record):
+    """Run one bench over its samples with signoff sim, and return its log and run folder."""
+    command = ["signoff", "sim", CONFIG, record.bench, "--corner", record.corner, "--samples", str(SAMPLES)]
+    if record.at:
+        command += ["--at", record.at]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+
+    # signoff sim exits 1 when a row misses, which is a result worth recording.
+    # Runs that gave no value are caught when the sample logs are read.
+    if done.returncode not in (0, 1):
+        raise MismatchError(f"{' '.join(command)} exited with {done.returncode}:\n{output}")
+    netlist = NETLIST_LINE.search(output)
+    if netlist is None:
+        raise MismatchError(f"{' '.join(command)} did not say which netlists it simulated:\n{output}")
+    folder = ROOT / "build" / "signoff" / f"rubias.sim.{record.bench}" / "spec" / record.bench
+    return netlist["netlist"], folder
+
+
+def sampled_points(record, folder):
+    """{point: {figure: [values]}} from every sample folder of one run."""
+    points = {}
+    for run in sorted(folder.iterdir()):
+        match = SAMPLE_FOLDER.match(run.name)
+        if match is None:
+            continue
+        log = run / "run.log"
+        if not log.is_file():
+            raise MismatchError(f"{log} is missing")
+        try:
+            values = printed_figures(log.read_text(), record.figures)
+        except FigureError as error:
+            raise MismatchError(f"{log}: {error}") from error
+        point = points.setdefault(match["point"], {name: [] for name in record.figures})
+        for name, value in values.items():
+            point[name].append(value)
+
+    if not points:
+        raise MismatchError(f"{folder} holds no sample folder")
+    for point, values in points.items():
+        counts = {len(series) for series in values.values()}
+        if counts != {SAMPLES}:
+            raise MismatchError(f"{record.bench} at {point} has {counts} samples, expected {SAMPLES}")
+    return points
+
+
+def netlist_state():
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+
+    head = git("rev-parse", "--short", "HEAD").strip()
+    changed = git("status", "--porcelain", "--", "netlist", "benches", "layout", "signoff").strip()
+    return head + (" with uncommitted changes" if changed else "")
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+def table_rows(record, points):
+    rows = []
+    for point, values in sorted(points.items()):
+        for name, number_format in zip(record.figures, record.formats):
+            mean, sigma, least, greatest = sample_statistics(values[name])
+            rows.append([record.bench, point, name,
+                         format(mean, number_format), format(sigma, number_format),
+                         format(mean - 3 * sigma, number_format), format(mean + 3 * sigma, number_format),
+                         f"{least:{number_format}} to {greatest:{number_format}}"])
+    return rows
+
+
+def report(rows, netlists, state, seconds):
+    rule = ".. " + "=" * 75
+    title = "Rubias mismatch record"
+    table = simple_table(["bench", "point", "figure", "mean", "sigma", "mean - 3 sigma", "mean + 3 sigma", "range"],
+                         rows)
+    simulated = "\n".join(sorted(f"- {bench}: {netlist}" for bench, netlist in netlists.items()))
+    return f"""\
+{rule}
+.. mismatch.rst - written by sweeps/mismatch.py, do not edit
+{rule}
+
+{"=" * len(title)}
+{title}
+{"=" * len(title)}
+
+This file is generated by sweeps/mismatch.py through ``make mismatch`` and
+is rewritten on every run. It holds the fixed-seed mismatch spread of the
+channel's figures, simulated on the netlists of commit {state}.
+
+1 Results
+=========
+
+Each bench ran {SAMPLES} fixed-seed mismatch samples at every point listed in
+the table below. Sigma is the sample standard deviation (n - 1), and the
+range is the least and greatest of the samples.
+
+{table}
+
+2 Method
+========
+
+Each bench was run by ``signoff sim {CONFIG} BENCH --corner CORNER
+--samples {SAMPLES}``, and the ac bench at every temperature of the
+bandwidth_mismatch row. The offset bench ran at 70 C as well as at 27 C,
+because the pseudo-resistor's well leakage grows with temperature. The
+figures were read from each sample's run.log. The netlists simulated were
+reported by signoff as follows.
+
+{simulated}
+
+The {len(RECORDS)} runs took {seconds:.0f} s of wall time.
+"""
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+def main():
+    started = time.monotonic()
+    state = netlist_state()
+    rows = []
+    netlists = {}
+    for record in RECORDS:
+        netlist, folder = simulate(record)
+        netlists[f"{record.bench} at {record.corner}"] = netlist
+        record_rows = table_rows(record, sampled_points(record, folder))
+        rows += record_rows
+        for row in record_rows:
+            print("  ".join(row), flush=True)
+
+    seconds = time.monotonic() - started
+    REPORT.write_text(report(rows, netlists, state, seconds))
+    print(f"\nNetlists of commit {state}, {seconds:.0f} s of wall time, written to {REPORT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MismatchError, FigureError, subprocess.CalledProcessError, OSError) as error:
+        sys.exit(f"mismatch: {error}")
