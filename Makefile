@@ -1,5 +1,5 @@
 # ============================================================================
-# Makefile - Rubias set-up, main run, tests and sizing sweeps
+# Makefile - Rubias set-up, main run, tests, layout and sizing sweeps
 # ============================================================================
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -8,7 +8,7 @@ CORNER  ?= tt_1v8_27c
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff gmid sizes vref-sweep crossing clean
+.PHONY: setup run test pytest signoff layout gmid sizes vref-sweep crossing clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -29,11 +29,15 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  echo "==== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ---------------------------------------------------------------- layout
+layout: setup
+	$(PYTHON) layout/rubias_bias.py build/gds/rubias_bias.gds
 
 # ---------------------------------------------------------------- sizing
 gmid: setup
