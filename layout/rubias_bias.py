@@ -94,16 +94,17 @@ class Group:
 # ============================================================================
 
 # ---------------------------------------------------------------- matched groups
+# MS mirrors M1 from the same gate, so it shares M1's row.
 BETA = Group("n", w=4.0, l=1.0, rows=1, units=[
     # device  units  drain   gate   source
     ("m1",    1,     "n1",   "n1",  "vss"),
     ("m2",    8,     "vbp",  "n1",  "nr"),
+    ("ms",    2,     "nb",   "n1",  "vss"),
 ])
 
 STACK = Group("n", w=4.0, l=1.0, rows=1, units=[
     ("ma",    1,     "na",   "na",  "vss"),
     ("mb",    20,    "vdd",  "na",  "nb"),
-    ("ms",    2,     "nb",   "n1",  "vss"),
 ])
 
 MIRROR = Group("p", w=1.0, l=4.0, rows=2, units=[
