@@ -25,17 +25,8 @@ let out_v = v(out)
 echo "supply_ua = $&supply_ua"
 echo "out_v = $&out_v"
 
-* ---------------------------------------------------------------- headroom at this supply
 let vtail_v = v(xdut.tail)
-let headroom_tail_v = @m.xdut.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let headroom_tailcasc_v = @m.xdut.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let headroom_m2_v = @m.xdut.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let triode_margin_mr1_v = @m.xdut.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vdsat] - @m.xdut.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vds]
 echo "vtail_v = $&vtail_v"
-echo "headroom_tail_v = $&headroom_tail_v"
-echo "headroom_tailcasc_v = $&headroom_tailcasc_v"
-echo "headroom_m2_v = $&headroom_m2_v"
-echo "triode_margin_mr1_v = $&triode_margin_mr1_v"
 
 * A dead bias draws almost nothing and still gives a clean response, so the
 * run is voided below a third of the budgeted supply current.

@@ -3,54 +3,52 @@ Rubias bias core start-up after a supply ramp
 * core_startup.sp - bias core settling after a 10 us supply ramp
 * ============================================================================
 
-* ---------------------------------------------------------------- supplies
-* xsteady only solves the operating point on a steady supply, which gives
-* the biased vref. xramp is powered by the ramp and gives the settling time.
-vsteady vdd_s 0 {vdd}
-vramp   vdd_r 0 pwl(0 0 10u {vdd})
-
-xsteady vdd_s 0 vref_s tail_s vbpc_s vbn_s vbnc_s rubias_bias
-xramp   vdd_r 0 vref_r tail_r vbpc_r vbn_r vbnc_r rubias_bias
+* ---------------------------------------------------------------- supply and core
+* The core is judged against its own operating point, which keeps its
+* mismatch draw. The operating point takes the DC value of vramp and the
+* transient starts from its ramp.
+vramp  vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+xcore  vdd 0 vref tail vbpc vbn vbnc rubias_bias
 
 * ---------------------------------------------------------------- OTA loads
 * Gate capacitance of the OTA's devices on each bias line, as Cox W L with
 * Cox = 8.3 fF/um2. The tail current flows into a 0 V ammeter.
-cvbn_s  vbn_s  0 16.6p
-cvbnc_s vbnc_s 0 2.5p
-cvbpc_s vbpc_s 0 1.8p
-vtail_s tail_s 0 0
-
-cvbn_r  vbn_r  0 16.6p
-cvbnc_r vbnc_r 0 2.5p
-cvbpc_r vbpc_r 0 1.8p
-vtail_r tail_r 0 0
+cvbn   vbn  0 16.6p
+cvbnc  vbnc 0 2.5p
+cvbpc  vbpc 0 1.8p
+vtail  tail 0 0
 
 .control
-save v(vref_s) v(vref_r) i(vtail_s)
+save v(vref) i(vramp) i(vtail)
 
 * ---------------------------------------------------------------- operating point
+* A biased core draws microamperes and holds vref near VTH0. The
+* zero-current state draws only leakage with vref near 0 V.
 op
-let vref_v = v(vref_s)
-let itail_ua = abs(i(vtail_s)) * 1e6
+let vref_v = v(vref)
+let supply_ua = -i(vramp) * 1e6
+let itail_ua = abs(i(vtail)) * 1e6
+let biased = (supply_ua gt 1.5) and (vref_v gt 0.5)
 echo "vref_v = $&vref_v"
+echo "supply_ua = $&supply_ua"
 echo "itail_ua = $&itail_ua"
+echo "biased = $&biased"
 
 * ---------------------------------------------------------------- ramp
 tran 0.2u 400u
 let run_us = 400
+let band = 0.01 * op1.vref_v
+let error = abs(v(vref) - op1.vref_v) - band
 let last = length(time) - 1
-let final_v = v(vref_r)[last]
-echo "final_v = $&final_v"
 
-* The settled vref must be the biased one. A core that has not started sits
-* near 0 V, where its own final value would give a short settling time.
-let biased = abs(final_v - op1.vref_v) lt 0.01 * op1.vref_v and op1.vref_v gt 0.5
-if biased
-  let error = abs(v(vref_r) - final_v) - 0.01 * final_v
+* A reference that never enters the band, leaves it again, or whose own
+* operating point is not the biased one prints the whole run length.
+if (error[last] gt 0) or (op1.biased lt 1)
+  let settle_us = run_us
+else
+  let settle_us = 0
   meas tran settle_s when error=0 cross=last
   let settle_us = settle_s * 1e6
-else
-  let settle_us = run_us
 end
 echo "settle_us = $&settle_us"
 .endc
