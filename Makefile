@@ -8,7 +8,7 @@ CORNER  ?= tt_1v8_27c
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff gmid sizes vref-sweep crossing clean
+.PHONY: setup run test pytest signoff gmid sizes vref-sweep mismatch-budget crossing clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -44,6 +44,9 @@ sizes: gmid
 
 vref-sweep: setup
 	$(PYTHON) sizing/vref_sweep.py
+
+mismatch-budget: setup
+	$(PYTHON) sizing/mismatch_budget.py
 
 # ---------------------------------------------------------------- crossings
 crossing: setup

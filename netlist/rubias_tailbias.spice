@@ -4,17 +4,18 @@
 .subckt rubias_tailbias vdd vss vbp tail vbpc vbn vbnc
 
 * ---------------------------------------------------------------- tail source
-* Ten copies of the core's mirror unit give 10 x I_P.
-xmt1   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference unit
-xmt2   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference unit
-xmt3   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference unit
-xmt4   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference unit
-xmt5   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference unit
-xmt6   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference unit
-xmt7   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference unit
-xmt8   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference unit
-xmt9   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference unit
-xmt10  ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference unit
+* Ten copies of the core's mirror unit give 10 x I_P. The percentage is
+* each unit's share of the tail current's sigma over mean at tt.
+xmt1   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 0.09%
+xmt2   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 0.09%
+xmt3   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 0.09%
+xmt4   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 0.09%
+xmt5   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 0.09%
+xmt6   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 0.09%
+xmt7   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 0.09%
+xmt8   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 0.09%
+xmt9   ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 0.09%
+xmt10  ts   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 0.09%
 
 * ---------------------------------------------------------------- tail cascode
 xmtc   tail vbpc ts   vdd  sky130_fd_pr__pfet_01v8_lvt w=42 l=2 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ gm/ID 16, density of the load cascodes
@@ -22,13 +23,13 @@ xmtc   tail vbpc ts   vdd  sky130_fd_pr__pfet_01v8_lvt w=42 l=2 ad=12.18 as=12.1
 * ---------------------------------------------------------------- vbn branch
 * The replicas keep the sinks' finger width, so that the narrow-width
 * threshold shift cannot skew the 7.5:1 ratio.
-xmbn   vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference unit
+xmbn   vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 0.01%
 xmdn1  vbn  vbn  nn1  vss  sky130_fd_pr__nfet_01v8 w=2.227 l=20 nf=2 ad=0.3229 as=0.6458 pd=2.807 ps=5.614 $ sink replica, 2 of its 15 fingers
 xmdn2  nn1  vbn  nn2  vss  sky130_fd_pr__nfet_01v8 w=2.227 l=20 nf=2 ad=0.3229 as=0.6458 pd=2.807 ps=5.614 $ stack
 xmdn3  nn2  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2.227 l=20 nf=2 ad=0.3229 as=0.6458 pd=2.807 ps=5.614 $ stack
 
 * ---------------------------------------------------------------- vbnc branch
-xmbc   vbnc vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference unit
+xmbc   vbnc vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit, 0.00%
 xmdnc1 vbnc vbnc nc1  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=20 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ VGS of the cascodes plus 0.35 V, 3 in series
 xmdnc2 nc1  vbnc nc2  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=20 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ stack
 xmdnc3 nc2  vbnc vss  vss  sky130_fd_pr__nfet_01v8 w=0.65 l=20 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ stack

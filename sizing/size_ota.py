@@ -39,7 +39,7 @@ V_FOLD       = 0.35     # V, folding nodes, set through vbnc
 BODY_P       = 0.09     # V, body effect of the PMOS cascodes (well on vdd), from simulation
 BODY_N       = 0.03     # V, body effect of the NMOS cascodes
 
-UNIT         = ("pfet_01v8_lvt", 1.0, 4.0)   # reference mirror unit: type, W, L
+UNIT         = ("pfet_01v8_lvt", 8.0, 20.0)  # reference mirror unit: type, W, L (make mismatch-budget)
 MIN_WIDTH    = 0.42     # um
 GRID         = 0.01     # um
 
@@ -161,7 +161,7 @@ def size(tables):
 
     # tail
     tail = Device("xmt1..xmt10", UNIT[0], TAIL, UNIT[1], UNIT[2], "tail source, ten reference units",
-                  copies=round(TAIL / I_P), table_width=UNIT[1])
+                  copies=round(TAIL / I_P))
     # Same density per square as the load cascodes, so one vbpc serves both.
     tail_casc_length = 2.0
     tail_casc = Device("xmtc", "pfet_01v8_lvt", TAIL,

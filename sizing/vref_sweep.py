@@ -28,8 +28,10 @@ T_STOP    = 70.0      # C
 T_STEP    = 5.0       # C
 I_P_FLOOR = 0.05e-6   # A, below this the core has fallen to its zero-current state
 
+# MR1 is a series stack. Its bottom device has its source on vss, so its
+# threshold carries no body effect and stands for the stack's.
 IP_VECTOR  = "@m.xref.xp1.msky130_fd_pr__pfet_01v8_lvt[id]"
-VTH_VECTOR = "@m.xref.xmr1.msky130_fd_pr__nfet_01v8[vth]"
+VTH_VECTOR = "@m.xref.xmr1c.msky130_fd_pr__nfet_01v8[vth]"
 
 # Device vectors come back from the raw file wrapped in i() and v()
 TRACES = {"ip":   f"i({IP_VECTOR})",
