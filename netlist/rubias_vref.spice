@@ -12,7 +12,7 @@
 
 * ---------------------------------------------------------------- PMOS mirror
 * One unit a branch, the same unit as the tail source and the bias branches.
-* Long and wide, so each unit sits near gm/ID 12 with a threshold sigma of
+* Long and wide, so each unit sits near gm/ID 11 with a threshold sigma of
 * 0.86 mV. xp2 is the diode that every other unit is compared with, which
 * makes it the largest single term.
 xp1    n1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I_P into M1, 0.00%
