@@ -8,7 +8,7 @@ CORNER  ?= tt_1v8_27c
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff layout gmid sizes vref-sweep crossing mismatch clean
+.PHONY: setup run test pytest signoff layout gmid sizes vref-sweep mismatch-budget crossing mismatch clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -48,6 +48,9 @@ sizes: gmid
 
 vref-sweep: setup
 	$(PYTHON) sizing/vref_sweep.py
+
+mismatch-budget: setup
+	$(PYTHON) sizing/mismatch_budget.py
 
 # ---------------------------------------------------------------- recorded runs
 crossing: setup
