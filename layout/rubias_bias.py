@@ -95,19 +95,19 @@ class Group:
 
 # ---------------------------------------------------------------- matched groups
 # MS mirrors M1 from the same gate, so it shares M1's row.
-BETA = Group("n", w=4.0, l=1.0, rows=1, units=[
+BETA = Group("n", w=16.0, l=2.0, rows=1, units=[
     # device  units  drain   gate   source
     ("m1",    1,     "n1",   "n1",  "vss"),
     ("m2",    8,     "vbp",  "n1",  "nr"),
     ("ms",    2,     "nb",   "n1",  "vss"),
 ])
 
-STACK = Group("n", w=4.0, l=1.0, rows=1, units=[
+STACK = Group("n", w=16.0, l=2.0, rows=1, units=[
     ("ma",    1,     "na",   "na",  "vss"),
     ("mb",    20,    "vdd",  "na",  "nb"),
 ])
 
-MIRROR = Group("p", w=1.0, l=4.0, rows=2, units=[
+MIRROR = Group("p", w=8.0, l=20.0, rows=4, units=[
     ("p1",    1,     "n1",   "vbp", "vdd"),
     ("p2",    1,     "vbp",  "vbp", "vdd"),
     ("p3",    1,     "na",   "vbp", "vdd"),
@@ -122,8 +122,12 @@ MIRROR = Group("p", w=1.0, l=4.0, rows=2, units=[
 # snap to the 5 nm grid, so mdn and msp draw 2 x 1.115 um for 2.227 um.
 OTHERS = [
     # device   kind  w      l     nf  drain   gate    source
-    ("mr1",    "n",  1.0,   19.0, 1,  "nr",   "vref", "vss"),
-    ("mc",     "n",  1.0,   12.0, 1,  "vref", "vref", "nb"),
+    ("mr1",    "n",  3.0,   19.0, 1,  "nr",   "vref", "nr1"),
+    ("mr1b",   "n",  3.0,   19.0, 1,  "nr1",  "vref", "nr2"),
+    ("mr1c",   "n",  3.0,   19.0, 1,  "nr2",  "vref", "vss"),
+    ("mc",     "n",  3.0,   10.0, 1,  "vref", "vref", "mc1"),
+    ("mcb",    "n",  3.0,   10.0, 1,  "mc1",  "vref", "mc2"),
+    ("mcc",    "n",  3.0,   10.0, 1,  "mc2",  "vref", "nb"),
     ("sen",    "n",  2.0,   1.0,  1,  "ns",   "vref", "vss"),
     ("kik",    "n",  1.0,   1.0,  1,  "vbp",  "ns",   "vss"),
     ("mdn1",   "n",  2.227, 20.0, 2,  "vbn",  "vbn",  "nn1"),
