@@ -36,8 +36,10 @@ class Crossing:
     cap: str
 
 
-# Res follows cap, because the channel contains no resistor.
+# Res follows cap, because the channel contains no resistor. The slow
+# sign-off corner leads the list, because it holds the least headroom.
 CROSSINGS = (
+    Crossing("ss_1v6_0c",           "ss", 1.6,  0, "high"),
     Crossing("ss_1v6_70c",          "ss", 1.6, 70, "high"),
     Crossing("ff_2v0_0c",           "ff", 2.0,  0, "low"),
     Crossing("ff_1v6_70c",          "ff", 1.6, 70, "low"),
@@ -49,7 +51,8 @@ BENCHES = ("startup", "loop", "ac")
 PRINTED = {
     "startup": ("settle_us", "dead_vref_v"),
     "loop":    ("pm_deg", "fc_khz"),
-    "ac":      ("supply_ua",),
+    "ac":      ("supply_ua", "headroom_tail_v", "headroom_tailcasc_v", "headroom_m2_v", "headroom_ms_v",
+                "triode_margin_mr1_v"),
 }
 
 JUDGED = {
@@ -59,12 +62,14 @@ JUDGED = {
     "fh_khz":    "ac.fh_khz",
 }
 SUPPORTING = ("dead_vref_v", "fc_khz", "supply_ua")
+HEADROOM = ("headroom_tail_v", "headroom_tailcasc_v", "headroom_m2_v", "headroom_ms_v", "triode_margin_mr1_v")
 FORMATS = {
     "settle_us":      ".1f",
     "pm_deg":         ".1f",
     "gain_db":        ".3f",
     "fh_khz":         ".3f",
     "dead_vref_v":    ".4f",
+    **{name: ".3f" for name in HEADROOM},
     "fc_khz":         ".3f",
     "supply_ua":      ".3f",
 }
@@ -75,11 +80,24 @@ WORKERS = 2
 
 # The supply guard repeats the ac bench's own, because a dead bias still gives
 # a clean response. A run below it prints an error line and writes no raw file.
+# The schematic core is simulated here, so its devices can be probed for
+# the saturation margin (VDS - VDSAT) of the tail source, the tail cascode,
+# M2 and MS, and the triode margin (VDSAT - VDS) of MR1's top device.
 AC_CONTROL = """\
 .control
 op
 let supply_ua = -i(vdd) * 1e6
 echo "supply_ua = $&supply_ua"
+let headroom_tail_v = @m.xdut.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xbias.xtail.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let headroom_tailcasc_v = @m.xdut.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xbias.xtail.xmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let headroom_m2_v = @m.xdut.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xref.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let headroom_ms_v = @m.xdut.xbias.xref.xms.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xref.xms.msky130_fd_pr__nfet_01v8[vdsat]
+let triode_margin_mr1_v = @m.xdut.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vdsat] - @m.xdut.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[vds]
+echo "headroom_tail_v = $&headroom_tail_v"
+echo "headroom_tailcasc_v = $&headroom_tailcasc_v"
+echo "headroom_m2_v = $&headroom_m2_v"
+echo "headroom_ms_v = $&headroom_ms_v"
+echo "triode_margin_mr1_v = $&triode_margin_mr1_v"
 if supply_ua < 1.5
   echo "Error: supply current $&supply_ua uA, the bias has not started"
 else
@@ -232,7 +250,10 @@ def tables(figures, bounds):
     supporting = simple_table(
         ["crossing", *SUPPORTING],
         [[crossing.name, *(cell(crossing, figure) for figure in SUPPORTING)] for crossing in CROSSINGS])
-    return results, worst, supporting, any(row[-1] == "missed" for row in worst_rows)
+    headroom = simple_table(
+        ["crossing", *HEADROOM],
+        [[crossing.name, *(cell(crossing, figure) for figure in HEADROOM)] for crossing in CROSSINGS])
+    return results, worst, supporting + "\n\n" + headroom, any(row[-1] == "missed" for row in worst_rows)
 
 
 # ---------------------------------------------------------------------------
@@ -262,7 +283,9 @@ transistors to 2.0 V and 70 C. The specification allows any supply from 1.6
 to 2.0 V at any temperature from 0 to 70 C, so the shortest bench of each
 block is also run where supply and temperature cross against the process.
 The MIM capacitor corners are run against the opposite transistors as well.
-Res follows cap, because the channel contains no resistor.
+Res follows cap, because the channel contains no resistor. The slow
+sign-off corner ss_1v6_0c is run first, because it holds the least
+headroom.
 
 2 Results
 =========
@@ -277,7 +300,10 @@ row named, is given in the table below.
 
 {worst}
 
-The benches also print the figures below, which are recorded without a limit.
+The benches also print the figures below, which are recorded without a
+limit. The second table holds the saturation margin (VDS - VDSAT) of the
+tail source unit, the tail cascode, M2 and MS, and the triode margin
+(VDSAT - VDS) of the top device of MR1, from the ac bench's operating point.
 
 {supporting}
 
@@ -288,9 +314,10 @@ Each crossing runs three benches, each in its own folder under
 build/crossing/ on one ngspice thread, with two runs at a time. A deck holds
 the kit's model section for the process with its passive corner swapped in,
 the temperature, the supply parameter, every netlist/\\*.spice file and the
-bench's circuit. The startup and loop benches run unchanged. The ac bench's
-control block is replaced by an operating point and an AC sweep from 10 mHz
-to 1 MHz at 50 points a decade, written to a binary raw file. Its gain at
+bench's circuit, so the bias core is simulated as a schematic here. The
+startup and loop benches run unchanged. The ac bench's control block is
+replaced by an operating point and an AC sweep from 10 mHz to 1 MHz at 50
+points a decade, written to a binary raw file. Its gain at
 {AC_REFERENCE_HZ:g} Hz and its upper -3 dB frequency are read from that file
 through rubias.raw.read_raw and rubias.measure.upper_3db_hz. The
 {len(CROSSINGS) * len(BENCHES)} runs took {seconds:.0f} s of wall time.
