@@ -8,7 +8,7 @@ CORNER  ?= tt_1v8_27c
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff gmid sizes vref-sweep crossing clean
+.PHONY: setup run test pytest signoff gmid sizes vref-sweep crossing powerup clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -48,6 +48,10 @@ vref-sweep: setup
 # ---------------------------------------------------------------- crossings
 crossing: setup
 	$(PYTHON) sweeps/crossing.py
+
+# ---------------------------------------------------------------- power-up residual
+powerup: setup
+	$(PYTHON) sweeps/powerup.py
 
 clean:
 	rm -rf build

@@ -32,24 +32,20 @@ xm8  p2   mg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=
 
 * ---------------------------------------------------------------- power-up reset
 * The switch holds inn on out until the bias has settled, so the OTA charges
-* Cin as a follower instead of through the pseudo-resistor. Each pair sits in
-* its own p-well, tied to its common source, and both p-wells share a deep
-* n-well on out. A junction from inn to vss would leak gmin * 0.6 V in
-* ngspice, which the pseudo-resistor turns into hundreds of mV of offset.
-xrsa  inn    rst    rwell1 rwell1 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, about 75 kOhm for the four at ss_1v6_0c
-xrsb  rmid   rst    rwell1 rwell1 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xrsa
-xrsc  rmid   rst    rwell2 rwell2 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second pair halves the junction conductance across Cf
-xrsd  out    rst    rwell2 rwell2 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xrsc
+* Cin as a follower instead of through the pseudo-resistor. It sits in an
+* isolated p-well tied to out, in a deep n-well on out, so its only junction
+* from inn goes to out, the node that the pseudo-resistor already ties inn
+* to. A junction or an off channel from inn to any other node would draw a
+* DC current through the pseudo-resistor and show as output offset.
+xrs   inn    rst    out    out    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, least charge on inn at release
 
 * reset gate
-* rst follows vdd through xcrs during the ramp. Once the timer fires, the
-* diode chain bleeds it with a current that falls as 1/t, so the switch
-* opens over milliseconds and never within one simulator time step.
-xcrs  rst    vdd    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ one Cin unit, rst reaches about 96% of vdd
-xch1  rst    rst    rc1    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three diodes, switch below 1e-12 S by 30 ms at ss_1v6_0c
-xch2  rc1    rc1    rc2    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain
-xch3  rc2    rc2    rc3    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain
-xen   rc3    timer  vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, only enables the chain
+* rst follows vdd through xcrs during the ramp and is pulled to vss once the
+* timer passes the threshold of xoff. In DC the timer sits at vdd, so rst is
+* held at vss by a conducting device and never left to leakage.
+xcrs0 rst    vdd    sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 2 x 1 pF, rst reaches about 99% of vdd
+xcrs1 rst    vdd    sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ second plate
+xoff  rst    timer  vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so that rst falls over tens of us (w=0.42 at l=20 gives NaN at ss)
 
 * timer
 xtm1  tm1    vbpc   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ six in series scale I_P down to 10 to 16 nA

@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -59,6 +60,22 @@ def model_header(process, passive=None):
                 raise SimulationError(f"section {process} names no {old} to replace")
             text = text.replace(old, new)
     return text.split("\n")
+
+
+def spice_settings(config, root):
+    """Options and include files of a configuration's [spice] section, which signoff adds to every run."""
+    spice = tomllib.loads(Path(config).read_text()).get("spice", {})
+    includes = spice.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    paths = []
+    for include in includes:
+        path = Path(os.path.expandvars(include))
+        path = path if path.is_absolute() else Path(root) / path
+        if not path.is_file():
+            raise SimulationError(f"[spice] include {include} is not a file")
+        paths.append(path)
+    return spice.get("options", ""), paths
 
 
 # ---------------------------------------------------------------------------

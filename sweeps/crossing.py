@@ -18,11 +18,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rubias.measure import MeasureError, gain_db_at, upper_3db_hz, worst_corner  # noqa: E402
-from rubias.ngspice import SimulationError, model_header, run_deck  # noqa: E402
+from rubias.ngspice import SimulationError, model_header, run_deck, spice_settings  # noqa: E402
 from rubias.raw import RawFileError, read_raw  # noqa: E402
 
 BUILD = ROOT / "build" / "crossing"
 REPORT = ROOT / "doc" / "crossing.rst"
+CONFIG = ROOT / "signoff" / "rubias.toml"
 LIMITS = ROOT / "signoff" / "rubias.limits.toml"
 
 # ---------------------------------------------------------------------------
@@ -122,7 +123,7 @@ def own_control(body, bench):
     return body.rstrip() + "\n\n" + AC_CONTROL + "\n.end\n"
 
 
-def deck(crossing, bench, netlists):
+def deck(crossing, bench, netlists, options, includes):
     title, body = bench_parts(bench)
     if bench == "ac":
         body = own_control(body, bench)
@@ -131,10 +132,10 @@ def deck(crossing, bench, netlists):
              f"* crossing {crossing.name}: {crossing.process}, {crossing.vdd:g} V, {crossing.temp:g} C, "
              f"res and cap {crossing.cap}"]
     lines += model_header(crossing.process, crossing.cap)
-    lines += [".option seed=1",
+    lines += [f".option seed=1 {options}",
               f".temp {crossing.temp:g}",
               f".param vdd={crossing.vdd:g}"]
-    lines += [f".include {path}" for path in netlists]
+    lines += [f".include {path}" for path in [*includes, *netlists]]
     return "\n".join(lines) + "\n" + body
 
 
@@ -332,8 +333,10 @@ def main():
     if not netlists:
         raise CrossingError("netlist/ holds no .spice file")
 
+    options, includes = spice_settings(CONFIG, ROOT)
     state = netlist_state()
-    runs = [Run(crossing, bench, deck(crossing, bench, netlists)) for bench in BENCHES for crossing in CROSSINGS]
+    runs = [Run(crossing, bench, deck(crossing, bench, netlists, options, includes))
+            for bench in BENCHES for crossing in CROSSINGS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for run in pool.map(simulate, runs):
             status = run.failure or ", ".join(f"{name} = {value:.5g}" for name, value in run.figures.items())

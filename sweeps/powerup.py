@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+# ============================================================================
+# powerup.py - output residual after power-up, to 2 s
+# ============================================================================
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rubias.ngspice import SimulationError, model_header, run_deck, spice_settings  # noqa: E402
+
+BUILD = ROOT / "build" / "powerup"
+CONFIG = ROOT / "signoff" / "rubias.toml"
+LIMITS = ROOT / "signoff" / "rubias.limits.toml"
+
+# ---------------------------------------------------------------------------
+# Run plan
+# ---------------------------------------------------------------------------
+CORNERS = ("tt_1v8_27c", "ss_1v6_0c")
+
+# The sine is the channel bench's electrode signal. The quiet run takes
+# larger steps once the reset has let go.
+SIGNALS = {
+    "quiet": ("0",              "2m"),
+    "sine":  ("sin(0 1m 100)",  "50u"),
+}
+
+STOP_S = 2.0
+WORKERS = 4
+AIM_MV = 20.0
+
+# Each residual is the mean over the 10 ms before its time, one period of the sine.
+WINDOWS = {
+    "50ms": (40e-3, 50e-3),
+    "1s":   (0.99,  1.0),
+    "2s":   (1.99,  2.0),
+}
+FIGURES = ("settled_v", "op_supply_ua", "supply_1s_ua", *(f"residual_{label}_mv" for label in WINDOWS))
+
+FIGURE_LINE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.M)
+
+
+class PowerupError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Configuration
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    cap: str | None
+
+
+def corners():
+    found = {row["name"]: row for row in tomllib.loads(LIMITS.read_text()).get("corner", [])}
+    plan = []
+    for name in CORNERS:
+        if name not in found:
+            raise PowerupError(f"{LIMITS.name} has no corner {name}")
+        row = found[name]
+        plan.append(Corner(name, row["process"], float(row["vdd"]), float(row["temp"]), row.get("cap")))
+    return plan
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+CIRCUIT = """\
+* ---------------------------------------------------------------- supply and reference
+vdd     vdd    0  dc {{vdd}} pwl(0 0 10u {{vdd}})
+vref    refsrc 0  0.6
+rref    refsrc ref 100k
+
+* ---------------------------------------------------------------- electrode
+vsig    sig    0  {signal}
+relec   sig    in 1meg noisy=0
+celec   sig    in 47n
+
+* ---------------------------------------------------------------- channel and next stage
+xdut    vdd 0 in ref out rubias
+cload   out    0  1p
+
+* ---------------------------------------------------------------- time steps
+* The reset lets go within tens of microseconds, and a coarse step there
+* leaves hundreds of millivolts of false charge on x. The pulse edges force
+* a step of at most 1 us over the first 2 ms and are not wired to the channel.
+vstep   step   0  pulse(0 1 0 1u 1u 1u 4u 500)
+rstep   step   0  1meg
+"""
+
+# The operating point takes the dc value of vdd and the transient starts from
+# the ramp at 0 V. The settled value is the channel's own operating point,
+# so it holds the OTA's offset and the well leakage but no reset charge.
+CONTROL = """\
+.control
+op
+let settled_v = v(out)
+let op_supply_ua = -i(vdd) * 1e6
+echo "settled_v = $&settled_v"
+echo "op_supply_ua = $&op_supply_ua"
+
+save v(out) v(in) v(xdut.x) v(xdut.xota.rst) v(xdut.xota.timer) i(vdd)
+tran 10u {stop:g} 0 {step}
+{measures}
+meas tran supply_a avg i(vdd) from=0.99 to=1
+let supply_1s_ua = -supply_a * 1e6
+echo "supply_1s_ua = $&supply_1s_ua"
+
+set filetype=binary
+write powerup.raw v(out) v(in) v(xdut.x) v(xdut.xota.rst) v(xdut.xota.timer)
+.endc
+"""
+
+
+def measures():
+    lines = []
+    for label, (start, stop) in WINDOWS.items():
+        lines += [f"meas tran out_{label} avg v(out) from={start:g} to={stop:g}",
+                  f"let residual_{label}_mv = (out_{label} - op1.settled_v) * 1000",
+                  f'echo "residual_{label}_mv = $&residual_{label}_mv"']
+    return "\n".join(lines)
+
+
+def deck(corner, signal, options, includes, netlists):
+    source, step = SIGNALS[signal]
+    lines = ["Rubias output residual after power-up",
+             f"* {corner.name}, {signal}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C"]
+    lines += model_header(corner.process, corner.cap)
+    lines += [f".option seed=1 {options}",
+              f".temp {corner.temp:g}",
+              f".param vdd={corner.vdd:g}"]
+    lines += [f".include {path}" for path in [*includes, *netlists]]
+    lines += ["", CIRCUIT.format(signal=source),
+              CONTROL.format(stop=STOP_S, step=step, measures=measures()), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+@dataclass
+class Run:
+    corner: Corner
+    signal: str
+    deck: str
+    figures: dict = field(default_factory=dict)
+    seconds: float = 0.0
+    failure: str = ""
+
+    @property
+    def folder(self):
+        return BUILD / self.corner.name / self.signal
+
+
+def printed_figures(text):
+    figures = {}
+    for name, value in FIGURE_LINE.findall(text):
+        if name in FIGURES:
+            figures[name] = float(value)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise PowerupError(f"{', '.join(missing)} not printed")
+    return figures
+
+
+def simulate(run):
+    if run.folder.exists():
+        shutil.rmtree(run.folder)
+    started = time.monotonic()
+    try:
+        run.figures = printed_figures(run_deck(run.folder, "run", run.deck))
+        if run.figures["op_supply_ua"] < 1.5:
+            raise PowerupError(f"operating point supply current {run.figures['op_supply_ua']:.3g} uA, "
+                               "the bias has not started")
+    except (SimulationError, PowerupError, ValueError) as error:
+        run.failure = str(error)
+    run.seconds = time.monotonic() - started
+    return run
+
+
+# ---------------------------------------------------------------------------
+# Results
+# ---------------------------------------------------------------------------
+def table(runs):
+    headers = ["corner", "signal", "settled (V)", *(f"at {label} (mV)" for label in WINDOWS), "supply (uA)", "run (s)"]
+    rows = []
+    for run in runs:
+        if run.failure:
+            rows.append([run.corner.name, run.signal, "failed", *[""] * (len(headers) - 3)])
+            continue
+        rows.append([run.corner.name, run.signal, f"{run.figures['settled_v']:.4f}",
+                     *(f"{run.figures[f'residual_{label}_mv']:+.2f}" for label in WINDOWS),
+                     f"{run.figures['supply_1s_ua']:.3f}", f"{run.seconds:.0f}"])
+    widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
+    line = lambda cells: "  ".join(str(cell).rjust(width) for cell, width in zip(cells, widths))
+    return "\n".join([line(headers), line(["-" * width for width in widths]), *map(line, rows)])
+
+
+def netlist_state():
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+
+    head = git("rev-parse", "--short", "HEAD").strip()
+    changed = git("status", "--porcelain", "--", "netlist", "signoff/rubias.toml").strip()
+    return head + (" with uncommitted changes" if changed else "")
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description="Output residual after power-up")
+    parser.add_argument("--corner", action="append", choices=CORNERS, help="one corner (repeatable)")
+    parser.add_argument("--signal", action="append", choices=tuple(SIGNALS), help="one signal (repeatable)")
+    arguments = parser.parse_args()
+
+    started = time.monotonic()
+    options, includes = spice_settings(CONFIG, ROOT)
+    if "gmin" not in options:
+        raise PowerupError(f"{CONFIG.name} sets no gmin in [spice] options")
+    netlists = sorted((ROOT / "netlist").glob("*.spice"))
+    if not netlists:
+        raise PowerupError("netlist/ holds no .spice file")
+
+    state = netlist_state()
+    plan = [corner for corner in corners() if not arguments.corner or corner.name in arguments.corner]
+    signals = [signal for signal in SIGNALS if not arguments.signal or signal in arguments.signal]
+    runs = [Run(corner, signal, deck(corner, signal, options, includes, netlists))
+            for corner in plan for signal in signals]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for run in pool.map(simulate, runs):
+            status = run.failure or ", ".join(f"{name} = {value:.5g}" for name, value in run.figures.items())
+            print(f"{run.corner.name:12} {run.signal:6} {status}", flush=True)
+
+    seconds = time.monotonic() - started
+    summary = (f"Netlists of commit {state}, schematic, [spice] options \"{options}\", "
+               f"{seconds:.0f} s of wall time\n"
+               f"Residual: out minus the operating point's out, mean of the 10 ms before each time, "
+               f"aim {AIM_MV:g} mV at 1 s\n\n{table(runs)}\n")
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "results.txt").write_text(summary)
+    print("\n" + summary)
+
+    failed = [run for run in runs if run.failure]
+    for run in failed:
+        print(f"{run.corner.name} {run.signal}: {run.failure} (see {run.folder / 'run.log'})")
+    missed = [run for run in runs if not run.failure and abs(run.figures["residual_1s_mv"]) > AIM_MV]
+    if missed:
+        print(f"{len(missed)} of {len(runs)} runs miss the aim of {AIM_MV:g} mV at 1 s")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (PowerupError, SimulationError, subprocess.CalledProcessError, OSError) as error:
+        sys.exit(f"powerup: {error}")
