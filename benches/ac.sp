@@ -42,11 +42,14 @@ echo "triode_margin_mr1_v = $&triode_margin_mr1_v"
 if supply_ua < 1.5
   echo "Error: supply current $&supply_ua uA, the bias has not started"
 else
-  ac dec 50 10m 1meg
+* The sweep starts far below the lower corner, which falls to microhertz at
+* ss_1v6_0c once gmin no longer shunts the pseudo-resistor.
+  ac dec 50 100n 1meg
   let gain = db(v(out) / v(in))
   meas ac gain_db find gain at=100
   let corner_db = gain_db - 3.0103
   meas ac fh_hz when gain=$&corner_db fall=last
+  meas ac fl_hz when gain=$&corner_db rise=1
   let fh_khz = fh_hz / 1000
   echo "fh_khz = $&fh_khz"
 end
