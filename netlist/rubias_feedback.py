@@ -12,15 +12,15 @@ PFET = "sky130_fd_pr__pfet_01v8"
 WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 
 # ---------------------------------------------------------------- sizes
-UNIT_UM = 10.0            # 206 fF with the kit's 0.15 um edge bias
-INPUT_UNITS = 100         # Cin/Cf sets the 40 dB gain
+UNIT_UM = 10.0        # 206 fF with the kit's 0.15 um edge bias
+INPUT_UNITS = 100     # Cin/Cf sets the 40 dB gain
 FEEDBACK_UNITS = 1
-PSEUDO_W_UM = 0.42        # least width, least leakage
-PSEUDO_L_UM = 1.0         # about 7e11 Ohm a pair at ff_2v0_70c
-WELL_AREA_UM2 = 5.0       # 3.3 x 1.5 um: both devices on one diffusion, an n-tap,
-WELL_PERIMETER_UM = 9.6   # and the kit's 0.18 um well enclosure all round
-LOAD_PLATES = 4           # the kit draws MIM plates up to 30 um
-LOAD_PLATE_UM = 24.35     # 4 x 1.20 pF, sets f_H from the simulated gm1
+PSEUDO_W_UM = 0.42    # least width, least leakage
+PSEUDO_L_UM = 1.0     # about 7e11 Ohm a pair at ff_2v0_70c
+LOAD_PLATES = 4       # the kit draws MIM plates up to 30 um
+LOAD_PLATE_UM = 24.35 # 4 x 1.20 pF, sets f_H from the simulated gm1
+WELL_AREA_UM2 = 5.0   # 3.3 x 1.5 um: both devices on one diffusion, an n-tap
+WELL_EDGE_UM = 9.6    # and the kit's 0.18 um well enclosure all round
 
 BANNER = "* " + "=" * 76
 
@@ -64,7 +64,7 @@ def netlist():
         "* junction of the shared n-well to the substrate",
         "* Its leakage is drawn from out through xprb and shows as output offset,",
         "* most at 70 C.",
-        f"xdwell  vss  well {WELL_DIODE} area={WELL_AREA_UM2:g} pj={WELL_PERIMETER_UM:g} $ estimated well of the two least devices",
+        f"xdwell  vss  well {WELL_DIODE} area={WELL_AREA_UM2:g} pj={WELL_EDGE_UM:g} $ estimated well of the two least devices",
         "",
         f"* load capacitor CL, {LOAD_PLATES} plates of {plate_pf:.2f} pF, bottom plates on vss",
         "* It sets the typical f_H from the simulated gm1 of the input pair.",
