@@ -113,7 +113,7 @@ let op_supply_ua = -i(vdd) * 1e6
 echo "settled_v = $&settled_v"
 echo "op_supply_ua = $&op_supply_ua"
 
-save v(out) v(in) v(xdut.x) v(xdut.xota.rst) v(xdut.xota.timer) i(vdd)
+save v(out) v(in) v(xdut.x) v(xdut.xota.rst) v(xdut.xota.timer) v(xdut.xota.late) i(vdd)
 tran 10u {stop:g} 0 {step}
 {measures}
 meas tran supply_a avg i(vdd) from=0.99 to=1
@@ -121,7 +121,7 @@ let supply_1s_ua = -supply_a * 1e6
 echo "supply_1s_ua = $&supply_1s_ua"
 
 set filetype=binary
-write powerup.raw v(out) v(in) v(xdut.x) v(xdut.xota.rst) v(xdut.xota.timer)
+write powerup.raw v(out) v(in) v(xdut.x) v(xdut.xota.rst) v(xdut.xota.timer) v(xdut.xota.late)
 .endc
 """
 
