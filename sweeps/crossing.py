@@ -205,7 +205,8 @@ def simulate(run):
 # Limits and tables
 # ---------------------------------------------------------------------------
 def limits():
-    rows = tomllib.loads(LIMITS.read_text()).get("spec", [])
+    # The mismatch rows judge a statistic over samples, not one run's figure.
+    rows = [row for row in tomllib.loads(LIMITS.read_text()).get("spec", []) if "samples" not in row]
     found = {}
     for figure, key in JUDGED.items():
         matches = [row for row in rows if row.get("figure") == key]
