@@ -95,9 +95,10 @@ xdut    vdd 0 in ref out rubias
 cload   out    0  1p
 
 * ---------------------------------------------------------------- time steps
-* The reset lets go within tens of microseconds, and a coarse step there
-* leaves hundreds of millivolts of false charge on x. The pulse edges force
-* a step of at most 1 us over the first 2 ms and are not wired to the channel.
+* The reset gate falls from vdd within microseconds of the timer firing, and
+* a 2 ms step there leaves tens of millivolts of false charge on x. The pulse
+* edges force a step of at most 1 us over the first 2 ms and are not wired to
+* the channel.
 vstep   step   0  pulse(0 1 0 1u 1u 1u 4u 500)
 rstep   step   0  1meg
 """
