@@ -11,8 +11,9 @@
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult = 9.8286e-01
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult = 9.8954e-01
 
-* Signoff calls every device of the kit as a subcircuit, as the combined
-* library defines them, so the card is wrapped under its own name.
+* Signoff turns every instance of a kit model into a subcircuit call, as the
+* combined library defines its devices, so the card is wrapped under its own
+* name.
 .subckt sky130_fd_pr__model__parasitic__diode_ps2nw anode cathode area=1 pj=1
 d0 anode cathode sky130_fd_pr__model__parasitic__diode_ps2nw area={area} pj={pj}
 .ends sky130_fd_pr__model__parasitic__diode_ps2nw

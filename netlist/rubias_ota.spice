@@ -54,8 +54,8 @@ xcon  rd     lateb  out    rd     sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 a
 xtie  rd     done   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, diode to vss after it
 
 * hard off
-* The late timer pulls rst to vss 0.1 to 0.3 s after power-up, when the
-* switch is already above 1e11 Ohm. lateb lets the diode go from out before
+* The late timer pulls rst to vss 0.1 to 0.2 s after power-up, when the
+* switch is already above 5e11 Ohm. lateb lets the diode go from out before
 * done ties it to vss. In DC the late node sits at vdd, so every reset node
 * is held by a conducting device and none is left to leakage.
 xoff  rst    done   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size
@@ -80,7 +80,7 @@ xct1  timer  vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ second plate
 * source smaller than that would need a ratio of thousands.
 xla1  la1    mg     vdd    vdd    sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least W/L, about 4 pA at tt
 xla2  late   mg     la1    vdd    sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
-xcl   late   vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, done rises 0.1 to 0.3 s after power-up
+xcl   late   vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, done rises 0.1 to 0.2 s after power-up
 xkp   late   lateb  vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, snaps late to vdd and holds it there in DC
 
 * ---------------------------------------------------------------- wire loads
