@@ -251,7 +251,7 @@ def main():
     summary = (f"Netlists of commit {state}, schematic, [spice] options \"{options}\", "
                f"{seconds:.0f} s of wall time\n"
                f"Residual: out minus the operating point's out, mean of the 10 ms before each time, "
-               f"aim {AIM_MV:g} mV at 1 s\n\n{table(runs)}\n")
+               f"aim {AIM_MV:g} mV at 1 s without signal\n\n{table(runs)}\n")
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / "results.txt").write_text(summary)
     print("\n" + summary)
@@ -259,9 +259,9 @@ def main():
     failed = [run for run in runs if run.failure]
     for run in failed:
         print(f"{run.corner.name} {run.signal}: {run.failure} (see {run.folder / 'run.log'})")
-    missed = [run for run in runs if not run.failure and abs(run.figures["residual_1s_mv"]) > AIM_MV]
-    if missed:
-        print(f"{len(missed)} of {len(runs)} runs miss the aim of {AIM_MV:g} mV at 1 s")
+    quiet = [run for run in runs if run.signal == "quiet" and not run.failure]
+    missed = [run for run in quiet if abs(run.figures["residual_1s_mv"]) > AIM_MV]
+    print(f"{len(missed)} of {len(quiet)} runs without signal miss the aim of {AIM_MV:g} mV at 1 s")
     return 1 if failed else 0
 
 
