@@ -8,7 +8,7 @@ CORNER  ?= tt_1v8_27c
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff layout gmid sizes vref-sweep mismatch-budget crossing mismatch clean
+.PHONY: setup run test pytest signoff layout gmid sizes vref-sweep mismatch-budget crossing mismatch powerup clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -58,6 +58,9 @@ crossing: setup
 
 mismatch: setup
 	$(PYTHON) sweeps/mismatch.py
+
+powerup: setup
+	$(PYTHON) sweeps/powerup.py
 
 clean:
 	rm -rf build
