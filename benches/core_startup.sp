@@ -3,12 +3,17 @@ Rubias bias core start-up after a supply ramp
 * core_startup.sp - bias core settling after a 10 us supply ramp
 * ============================================================================
 
-* ---------------------------------------------------------------- supply and core
-* The core is judged against its own operating point, which keeps its
-* mismatch draw. The operating point takes the DC value of vramp and the
-* transient starts from its ramp.
-vramp  vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-xcore  vdd 0 vref tail vbpc vbn vbnc rubias_bias
+* ---------------------------------------------------------------- supply and cores
+* xcore is judged against its own operating point, which keeps its mismatch
+* draw. The operating point takes the DC value of vramp and the transient
+* starts from its ramp. xdead only solves the operating point from the
+* zero-current state, which the start-up must leave in DC too.
+vramp  vdd  0 dc {vdd} pwl(0 0 10u {vdd})
+vdead  vdd_d 0 {vdd}
+xcore  vdd  0 vref tail vbpc vbn vbnc rubias_bias
+xdead  vdd_d 0 vref_d tail_d vbpc_d vbn_d vbnc_d rubias_bias
+
+.nodeset v(xdead.vbp)={vdd} v(vref_d)=0
 
 * ---------------------------------------------------------------- OTA loads
 * Gate capacitance of the OTA's devices on each bias line, as Cox W L with
@@ -18,8 +23,13 @@ cvbnc  vbnc 0 2.5p
 cvbpc  vbpc 0 1.8p
 vtail  tail 0 0
 
+cvbn_d  vbn_d  0 16.6p
+cvbnc_d vbnc_d 0 2.5p
+cvbpc_d vbpc_d 0 1.8p
+vtail_d tail_d 0 0
+
 .control
-save v(vref) i(vramp) i(vtail)
+save v(vref) v(vref_d) i(vramp) i(vdead) i(vtail)
 
 * ---------------------------------------------------------------- operating point
 * A biased core draws microamperes and holds vref near VTH0. The
@@ -29,10 +39,16 @@ let vref_v = v(vref)
 let supply_ua = -i(vramp) * 1e6
 let itail_ua = abs(i(vtail)) * 1e6
 let biased = (supply_ua gt 1.5) and (vref_v gt 0.5)
+let dead_vref_v = v(vref_d)
+let dead_supply_ua = -i(vdead) * 1e6
+let dead_biased = (dead_supply_ua gt 1.5) and (dead_vref_v gt 0.5)
 echo "vref_v = $&vref_v"
 echo "supply_ua = $&supply_ua"
 echo "itail_ua = $&itail_ua"
 echo "biased = $&biased"
+echo "dead_vref_v = $&dead_vref_v"
+echo "dead_supply_ua = $&dead_supply_ua"
+echo "dead_biased = $&dead_biased"
 
 * ---------------------------------------------------------------- ramp
 tran 0.2u 400u

@@ -4,52 +4,37 @@ Rubias reference start-up after a supply ramp
 * ============================================================================
 .include $ROOT/netlist/rubias.spice
 
-* ---------------------------------------------------------------- two channels
-* xramp is judged against its own operating point, which keeps its mismatch
-* draw, so the figure holds under mismatch. The operating point takes the
-* DC value of vramp and the transient starts from its ramp. xdead only
-* solves the operating point from the zero-current state.
+* ---------------------------------------------------------------- supply and channel
+* The channel is judged against its own operating point, which keeps its
+* mismatch draw, so the figure holds under mismatch. The operating point
+* takes the DC value of vramp and the transient starts from its ramp. The
+* operating point from the zero-current state is solved on the core alone
+* (core_startup.sp), because a second channel here leaves the slow corner's
+* operating point without a solution at the channel's low gmin.
 vramp   vdd_r 0 dc {vdd} pwl(0 0 10u {vdd})
-vdead   vdd_d 0 {vdd}
-
 xramp   vdd_r 0 in_r ref_r out_r rubias
-xdead   vdd_d 0 in_d ref_d out_d rubias
 
-.nodeset v(xdead.xbias.vbp)={vdd} v(xdead.vref)=0
-
-* ---------------------------------------------------------------- reference inputs and electrodes
+* ---------------------------------------------------------------- reference input, electrode and next stage
 vrefin  refsrc 0 0.6
 rref_r  refsrc ref_r 100k
-rref_d  refsrc ref_d 100k
 vsig    sig    0 0
 relec_r sig in_r 1meg noisy=0
 celec_r sig in_r 47n
-relec_d sig in_d 1meg noisy=0
-celec_d sig in_d 47n
-
-* ---------------------------------------------------------------- next-stage loads
 cload_r out_r 0 1p
-cload_d out_d 0 1p
 
 .control
-save v(xramp.vref) v(xdead.vref) i(vramp) i(vdead)
+save v(xramp.vref) i(vramp)
 
-* ---------------------------------------------------------------- operating points
+* ---------------------------------------------------------------- operating point
 * A biased channel draws microamperes and holds vref near VTH0. The
 * zero-current state draws only leakage with vref near 0 V.
 op
 let vref_v = v(xramp.vref)
 let supply_ua = -i(vramp) * 1e6
-let dead_vref_v = v(xdead.vref)
-let dead_supply_ua = -i(vdead) * 1e6
 let biased = (supply_ua gt 1.5) and (vref_v gt 0.5)
-let dead_biased = (dead_supply_ua gt 1.5) and (dead_vref_v gt 0.5)
 echo "vref_v = $&vref_v"
 echo "supply_ua = $&supply_ua"
-echo "dead_vref_v = $&dead_vref_v"
-echo "dead_supply_ua = $&dead_supply_ua"
 echo "biased = $&biased"
-echo "dead_biased = $&dead_biased"
 
 * ---------------------------------------------------------------- ramp
 tran 0.2u 400u

@@ -50,7 +50,7 @@ CROSSINGS = (
 
 BENCHES = ("startup", "loop", "ac")
 PRINTED = {
-    "startup": ("settle_us", "dead_vref_v"),
+    "startup": ("settle_us", "vref_v"),
     "loop":    ("pm_deg", "fc_khz"),
     "ac":      ("supply_ua", "headroom_tail_v", "headroom_tailcasc_v", "headroom_m2_v", "headroom_ms_v",
                 "triode_margin_mr1_v"),
@@ -62,14 +62,14 @@ JUDGED = {
     "gain_db":   "ac.gain_db",
     "fh_khz":    "ac.fh_khz",
 }
-SUPPORTING = ("dead_vref_v", "fc_khz", "supply_ua")
+SUPPORTING = ("vref_v", "fc_khz", "supply_ua")
 HEADROOM = ("headroom_tail_v", "headroom_tailcasc_v", "headroom_m2_v", "headroom_ms_v", "triode_margin_mr1_v")
 FORMATS = {
     "settle_us":      ".1f",
     "pm_deg":         ".1f",
     "gain_db":        ".3f",
     "fh_khz":         ".3f",
-    "dead_vref_v":    ".4f",
+    "vref_v":         ".4f",
     **{name: ".3f" for name in HEADROOM},
     "fc_khz":         ".3f",
     "supply_ua":      ".3f",
