@@ -45,3 +45,10 @@ def simple_table(headers, rows):
     rule = "  ".join("=" * width for width in widths)
     line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
     return "\n".join([rule, line(headers), rule, *map(line, rows), rule])
+
+
+def generated_header(name, generator, title):
+    """Ruled banner and title of a reStructuredText file that a script writes."""
+    rule = ".. " + "=" * 75
+    bar = "=" * len(title)
+    return f"{rule}\n.. {name} - written by {generator}, do not edit\n{rule}\n\n{bar}\n{title}\n{bar}\n"

@@ -105,3 +105,13 @@ def run_deck(folder, name, text):
         if FAILURE.search(line):
             raise SimulationError(f"ngspice reported '{line.strip()}', see {log}")
     return output
+
+
+def netlist_commit(root, paths):
+    """Short commit of the work tree, marked when any of paths has uncommitted changes."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True, check=True).stdout
+
+    head = git("rev-parse", "--short", "HEAD").strip()
+    changed = git("status", "--porcelain", "--", *paths).strip()
+    return head + (" with uncommitted changes" if changed else "")

@@ -3,7 +3,6 @@
 # powerup.py - output residual after power-up, to 2 s
 # ============================================================================
 import argparse
-import re
 import shutil
 import subprocess
 import sys
@@ -16,7 +15,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rubias.ngspice import SimulationError, model_header, run_deck, spice_settings  # noqa: E402
+from rubias.figures import FigureError, printed_figures  # noqa: E402
+from rubias.ngspice import SimulationError, model_header, netlist_commit, run_deck, spice_settings  # noqa: E402
 
 BUILD = ROOT / "build" / "powerup"
 CONFIG = ROOT / "signoff" / "rubias.toml"
@@ -45,9 +45,6 @@ WINDOWS = {
     "2s":   (1.99,  2.0),
 }
 FIGURES = ("settled_v", "op_supply_ua", "supply_1s_ua", *(f"residual_{label}_mv" for label in WINDOWS))
-
-FIGURE_LINE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.M)
-
 
 class PowerupError(RuntimeError):
     pass
@@ -167,27 +164,16 @@ class Run:
         return BUILD / self.corner.name / self.signal
 
 
-def printed_figures(text):
-    figures = {}
-    for name, value in FIGURE_LINE.findall(text):
-        if name in FIGURES:
-            figures[name] = float(value)
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise PowerupError(f"{', '.join(missing)} not printed")
-    return figures
-
-
 def simulate(run):
     if run.folder.exists():
         shutil.rmtree(run.folder)
     started = time.monotonic()
     try:
-        run.figures = printed_figures(run_deck(run.folder, "run", run.deck))
+        run.figures = printed_figures(run_deck(run.folder, "run", run.deck), FIGURES)
         if run.figures["op_supply_ua"] < 1.5:
             raise PowerupError(f"operating point supply current {run.figures['op_supply_ua']:.3g} uA, "
                                "the bias has not started")
-    except (SimulationError, PowerupError, ValueError) as error:
+    except (SimulationError, PowerupError, FigureError) as error:
         run.failure = str(error)
     run.seconds = time.monotonic() - started
     return run
@@ -211,15 +197,6 @@ def table(runs):
     return "\n".join([line(headers), line(["-" * width for width in widths]), *map(line, rows)])
 
 
-def netlist_state():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout
-
-    head = git("rev-parse", "--short", "HEAD").strip()
-    changed = git("status", "--porcelain", "--", "netlist", "signoff/rubias.toml").strip()
-    return head + (" with uncommitted changes" if changed else "")
-
-
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
@@ -237,7 +214,7 @@ def main():
     if not netlists:
         raise PowerupError("netlist/ holds no .spice file")
 
-    state = netlist_state()
+    state = netlist_commit(ROOT, ["netlist", "signoff/rubias.toml"])
     plan = [corner for corner in corners() if not arguments.corner or corner.name in arguments.corner]
     signals = [signal for signal in SIGNALS if not arguments.signal or signal in arguments.signal]
     runs = [Run(corner, signal, deck(corner, signal, options, includes, netlists))
