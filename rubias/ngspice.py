@@ -10,8 +10,12 @@ from pathlib import Path
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # A failed dynamic gmin step is only a warning: ngspice goes on to true gmin
-# and source stepping, and prints an abort when those fail too.
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|failed!|aborted|singular matrix|iteration limit|"
+# and source stepping, and prints an abort when those fail too. So is a
+# singular matrix in the first Newton attempt, which at gmin 1e-18 leaves the
+# nodes between devices that are still off with almost no conductance, and
+# after which ngspice starts gmin stepping. A singular matrix that ends the
+# run comes as an error line.
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|failed!|aborted|^(?!\s*warning:).*singular matrix|iteration limit|"
                      r"not converge|timestep too small|could not find|"
                      r"no such vector|no such variable|not available or has zero length")
 

@@ -41,9 +41,9 @@ class Record:
 RECORDS = (
     Record("bias",    "tt_1v8_27c", "",        ("itail_ua", "vref_v"),               (".4f", ".4f")),
     Record("startup", "ss_1v6_0c",  "",        ("settle_us", "vref_v"),              (".2f", ".4f")),
-    Record("ac",      "tt_1v8_27c", "",        ("fh_khz", "gain_db", "supply_ua"),   (".3f", ".3f", ".3f")),
-    Record("ac",      "ss_1v6_0c",  "",        ("fh_khz", "gain_db", "supply_ua"),   (".3f", ".3f", ".3f")),
-    Record("ac",      "ff_2v0_70c", "",        ("fh_khz", "gain_db", "supply_ua"),   (".3f", ".3f", ".3f")),
+    Record("ac",      "tt_1v8_27c", "",        ("fh_khz", "fl_hz", "gain_db", "supply_ua"), (".3f", ".3g", ".3f", ".3f")),
+    Record("ac",      "ss_1v6_0c",  "",        ("fh_khz", "fl_hz", "gain_db", "supply_ua"), (".3f", ".3g", ".3f", ".3f")),
+    Record("ac",      "ff_2v0_70c", "",        ("fh_khz", "fl_hz", "gain_db", "supply_ua"), (".3f", ".3g", ".3f", ".3f")),
     Record("offset",  "tt_1v8_27c", "temp=27,70", ("vos_mv",),                       (".2f",)),
 )
 
