@@ -31,8 +31,10 @@ current netlists.
      - serious
      - pfet_01v8_lvt for the input pair, tail source and cascode and every
        PMOS of the reference and start-up
-     - ac bench at ss_1v6_0c printing V(tail) and VDS - VDSAT, since
-       the bias rows run at 1.8 V
+     - ``make crossing``, which prints VDS - VDSAT of the tail source,
+       its cascode, M2 and MS at ss_1v6_0c and at the crossings on the
+       schematic core, because the extracted core cannot be probed by
+       device
      - yes
    * - DR2
      - input pair's well on vdd couples 0.3 to 0.5 pF of gate-to-well
@@ -71,7 +73,8 @@ current netlists.
      - moderate
      - the start-up conducts in DC whenever vref is low, and the row benches
        use no .nodeset
-     - startup bench, including an operating point from the dead state
+     - startup bench, and core_startup bench with an operating point from
+       the dead state on the core alone
      - yes
    * - DR7
      - NMOS sinks of 160 um2 and a weak pseudo-resistor put the noise at
@@ -93,10 +96,57 @@ current netlists.
        an extracted netlist, so a layout that shifts the subthreshold ratio
        can move the tail current by 20% unseen
      - serious
-     - once rubias_bias is drawn, the build extracts it and the bias and ac
-       benches simulate that netlist, failing when it is missing
-     - not built yet, listed in signoff/pending as extracted_core_benches
-     - no
+     - rubias_bias is drawn, its estimated wire loads are gone, and every
+       bench of the channel simulates its extraction
+     - every bench of signoff/rubias.toml, and reference_settling on the
+       core alone in signoff/rubias_bias.toml
+     - yes
+   * - RV1
+     - the reference's mismatch gives the tail current a sigma of 11.7%,
+       and f_H falls to 2.39 kHz at 3 sigma at ss_1v6_0c and 0 C
+     - serious
+     - the core rebuilt from one NMOS and one PMOS unit device, sized from
+       ``make mismatch-budget`` to 2.5% on the schematic
+     - rows bandwidth_mismatch and tail_current_mismatch, and
+       ``make mismatch``
+     - yes
+   * - RV2
+     - the default gmin caps the pseudo-resistor near 1e12 Ohm, and at
+       1e-16 the operating point at ss_1v6_0c fails and lands on a reversed
+       supply current
+     - serious
+     - every deck at gmin 1e-18, and the reset rebuilt so that each of its
+       nodes is held by a conducting device in DC
+     - every bench at every corner under the lower gmin, and the ac
+       bench's fl_hz
+     - yes
+   * - RV3
+     - the power-up reset leaves out 35 mV above its settled value at 1 s
+       at tt, which the offset row cannot see
+     - serious
+     - a tracking release through a diode that discharges the switch gate into
+       out, and a late timer that turns the switch fully off after 0.1 to
+       0.2 s
+     - ``make powerup``, 2 s from power-up at tt and ss_1v6_0c, with and
+       without the 1 mV sine
+     - yes
+   * - RV4
+     - the pseudo-resistor's n-well junction to the substrate is missing,
+       and its leakage moves the output by 8 mV at 70 C
+     - moderate
+     - the kit's n-well diode in rubias_feedback with the estimated well
+       area and perimeter
+     - the offset row at tt, and the offset at 70 C in ``make mismatch``
+     - yes
+   * - RV5
+     - the startup bench judges the ramped channel against another
+       instance, so under mismatch it reads up to 400 us
+     - moderate
+     - the ramped channel is judged against its own operating point, which
+       is checked separately to be biased
+     - startup bench, and its 30 samples at ss_1v6_0c in
+       ``make mismatch``
+     - yes
    * - none
      - a reading that the offset row needs 30 samples at every corner
      - no fault
@@ -108,7 +158,20 @@ current netlists.
 2 Runs
 ======
 
-A yes in the run column means that the covering bench ran in
-``signoff run signoff/rubias.toml`` on the schematic of this commit. Its
-figures are in the README's result table. SR1 needs the drawn core and
-has not run.
+A yes in the run column means that the covering bench or make target ran
+on the netlists of this commit. The benches ran in
+``signoff run signoff/rubias.toml``, which simulates the extracted bias
+core, and in ``signoff run signoff/rubias_bias.toml`` for the core alone.
+Their figures are in the README's result table. The recorded runs
+(``make mismatch``, ``make powerup``, ``make crossing`` and
+``make mismatch-budget``) wrote the figures quoted in the README and in
+doc/mismatch.rst and doc/crossing.rst.
+
+The fixes met their covering runs with these figures. RV1: the tail
+current's sigma is 2.10% of its mean, and the lowest 3-sigma f_H is 3.76 kHz
+at ss_1v6_0c and 70 C. RV2: every operating point converges at gmin 1e-18,
+some at ss_1v6_0c and 0 C only after true gmin stepping. RV3: out is
+2.5 mV (tt) and 10.3 mV (ss_1v6_0c) from its operating point at 1 s without
+signal, and 10.9 mV and 33.9 mV with the 1 mV sine. RV4: the mean offset at
+tt is 0.83 mV at 27 C and 3.68 mV at 70 C. RV5: the startup bench reads 39.2
+to 40.6 us over 30 samples at ss_1v6_0c.

@@ -47,6 +47,11 @@ ss_1v6_0c, so the fault fails reference_settling at ss_1v6_0c alone. At tt
 and ff the row cannot see a dead start-up, and the op from the dead state
 also finds the biased point there.
 
+On the matched core of section 1.6, whose vbp node carries about 20 pF of
+gate, the leakage start is slower. The fault now leaves the channel's
+reference outside its band for the whole 400 us at every corner
+(``signoff run``, extracted core), in the channel and in the core alone.
+
 1.4 Output held at the rail after power-up at ss_1v6_0c
 -------------------------------------------------------
 
@@ -80,13 +85,174 @@ the way are listed below.
 - Without the timer, the release started before x had settled at ff
   (0.611 V at 50 us, 43 mV of output error), so the timer was kept.
 
-1.5 Operating point needs true gmin stepping at ss_1v6_0c
----------------------------------------------------------
+The reset described here was rebuilt later, because its nodes were held
+only by leakage in DC (section 1.5) and its release left a residual at
+1 s (section 1.9).
 
-With the power-up reset in place, every operating point at ss_1v6_0c prints
-"Dynamic gmin stepping failed" before true gmin stepping converges. The
-reset's gate, timer and switch nodes are held only by leakage in DC, which
-leaves the matrix badly conditioned in the cold, slow corner. The operating
-points still converge to the biased state (the startup bench's op from the
-dead state agrees with the biased one), so the warning is accepted, and the
-crossing run fails only on an abort.
+1.5 Operating points at a low gmin
+----------------------------------
+
+ngspice's default gmin (1e-12 S) across the pseudo-resistor's junctions
+capped its simulated resistance near 1e12 Ohm, so f_L, the DC state of x and
+every recovery were the simulator's. At 1e-16 the operating point at
+ss_1v6_0c failed every stepping method and landed on a reversed supply
+current, and at 0 C it still moved the output (0.6199 V, f_L 1.17 mHz).
+Every deck now runs at gmin 1e-18, where the figures no longer move
+(0.6064 V and 0.65 mHz, against 0.6066 V and 0.66 mHz at 1e-20).
+
+The cause was the power-up reset. Its gate, diode chain, timer and switch
+wells were held only by leakage in DC. Removing the reset made ss converge,
+which pinned the cause. The reset was rebuilt so that every node is held by
+a conducting device in DC (section 1.9). Two further failures were met on
+the way.
+
+- An nfet_01v8 of W = 0.42 um with L of 19.9 or 20 um gives NaN in the
+  operating point at ss, even at the default gmin. The reset's long devices
+  use L = 10 um.
+- Tying the switch's middle node to ref amplified the OTA's offset, because
+  the off switch from x to ref conducts about as much as the
+  pseudo-resistor.
+
+A second channel in the startup bench, solved from the zero-current state,
+still left the ss_1v6_0c operating point without a solution, and ngspice
+fell back to a transient operating point that landed on the dead state with
+a reversed supply current in the second channel. That check moved to the
+core alone (core_startup.sp), and the channel's startup bench now holds one
+channel, whose operating point converges at every corner and in all 30
+samples at ss_1v6_0c. In the full sign-off run on the extracted core, the
+operating points of the ac, loop, noise and psrr benches at ss_1v6_0c and
+0 C, and of one ac sample there, still print "Dynamic gmin stepping failed"
+before true gmin stepping converges to the biased state, with 4.28 uA of
+supply current. Seven of the 282 ac and offset runs print a singular matrix
+in the first Newton attempt, at nodes of the reference or the OTA's
+cascodes, and converge after gmin stepping with the biased state. These
+warnings are accepted, and a run whose stepping ends in an abort still
+fails.
+
+1.6 Reference mismatch moved f_H out of band
+--------------------------------------------
+
+Over 30 fixed-seed samples at tt the tail current of the first circuit had
+a sigma of 11.7% of its mean (bias bench), and f_H at ss_1v6_0c and 0 C
+reached down to 2.39 kHz at 3 sigma (ac bench), below the 3 kHz limit. The
+spread sat in I_P itself. M1 and the PMOS mirror units were 4 um2 devices,
+and the mirror ran near gm/ID 10, so V_R1 (about 72 mV) and VREF moved with
+each device's threshold.
+
+The core was rebuilt from two unit devices, an NMOS unit of W = 16 um,
+L = 2 um for M1, M2, MA, MB and MS, and a PMOS unit of W = 8 um, L = 20 um
+for every branch of the mirror, the tail and the bias branches. MR1 and MC
+became stacks of three devices of W = 3 um. ``make mismatch-budget`` gives
+each device's share, and the largest is the mirror diode xp2 at 2.1%. The
+tail current's sigma fell to 2.54% on the schematic and 2.10% on the
+extracted core, and the lowest 3-sigma f_H on the extracted core rose to
+3.76 kHz at ss_1v6_0c and 70 C (``signoff run``).
+
+The variants below were tried on the way. Each was simulated over the same
+30 seeds on the schematic, and none was kept.
+
+==================================  =======  ===========  =====================  ======================
+variant                             sigma    gate area    process / P and T      reason not kept
+==================================  =======  ===========  =====================  ======================
+NMOS unit 8/2, MR1 and MC in two    2.74%    3641 um2     4.14% / 8.60%          larger sigma
+NMOS unit 16/2, MR1 and MC in two   2.59%    4153 um2     4.16% / 8.97%          I_tail 1.94 uA
+MS of 3 units, MB of 40             2.54%    4970 um2     3.28% / 7.79%          no gain for the area
+PMOS unit 10/20                     2.46%    4938 um2     not run                little gain for 640 um2
+PMOS unit 6/20                      2.62%    3658 um2     not run                larger sigma
+==================================  =======  ===========  =====================  ======================
+
+A lower gm/ID in the mirror was not taken, because at the kit's longest L
+of 20 um it raises VDSAT, and at ss_1v6_0c and 0 C the tail unit and its
+cascode share only 0.48 V. A larger MR1 overdrive was not taken either,
+because a flat VREF holds VREF near VTH0 and so the overdrive near 0.27 V.
+That is why the VREF and MR1 term stays at 1.8%, above the 1.5% that the
+plan gave it.
+
+The stretch target of 10% over process and 0 to 70 C was tried again on the
+new sizes. The first circuit gave 11.4%. The sizes above give 7.36% on the
+schematic and 7.36% on the extracted core (1.896 uA at ss_1v6_0c and 0 C to
+2.162 uA at ff_2v0_70c and 70 C, against 2.013 uA at tt), so the target is
+met. Part of the first circuit's spread came from M2 being one wide device
+against a narrow M1, because the kit scales each device's corner threshold
+shift by its width. Drawn as equal units, M1 and M2 shift together.
+
+1.7 Startup bench misread under mismatch
+----------------------------------------
+
+The startup bench judged the ramped channel against the operating point of a
+second instance. Each instance draws its own mismatch, so 30 samples at
+ss_1v6_0c read up to 400 us while each channel settled in about 8 us. The
+ramped channel is now judged against its own operating point, taken with
+the ramp source at its DC value, and that point is checked separately to
+be the biased one (supply current above 1.5 uA and vref above 0.5 V). The
+30 samples at ss_1v6_0c then read 7.9 to 8.7 us on the first circuit.
+
+1.8 Layout of the bias core
+---------------------------
+
+- The first drawing failed licon.2 on the 1.115 um fingers of the vbn
+  replicas. The row of contacts was centred off the 5 nm grid and each cut
+  was snapped on its own, which left 0.165 um gaps. The row's offset is now
+  snapped as a whole.
+- LVS refused the schematic while rubias_bias still held its estimated
+  wire loads, because they are ideal capacitors. They were removed once the
+  channel switched to the extracted core.
+- The schematic's vbn replicas are W = 2.227 um in two fingers, which is
+  off the 5 nm grid. The layout draws 2 x 1.115 um, 0.13% wide, inside
+  LVS's 1%.
+- ngspice read ``<`` and ``&`` inside a ``let`` as output redirection, so the
+  startup benches use ``lt``, ``gt`` and ``and``.
+
+1.9 Output residual after power-up
+----------------------------------
+
+With the first reset and gmin at 1e-18, out sat 30.9 mV above its own
+operating point 1 s after power-up at tt without signal, and 106.5 mV above
+it with the 1 mV sine, because the release froze the charge on Cf. The
+operating point at ss_1v6_0c did not converge. Three versions were run
+through ``make powerup`` (2 s from power-up, residual as the mean of out
+over the 10 ms before 1 s, minus the channel's own operating point).
+
+==============================  ========  ========  ========  ========
+version                         tt quiet  tt sine   ss quiet  ss sine
+==============================  ========  ========  ========  ========
+first reset                     +30.9 mV  +106.5 mV op fails  op fails
+single switch, rst pulled low   +27.1 mV  +11.5 mV  +35.1 mV  +44.6 mV
+tracking release, kept          +3.3 mV   +11.6 mV  +3.1 mV   +26.5 mV
+==============================  ========  ========  ========  ========
+
+The kept version releases through a diode xdr that discharges rst into out
+with a current of C*n*UT/t at every corner. The switch copies that current
+at 1/18 of the diode's W/L, so its time constant with Cf grows in
+proportion to t (about 1.4 t), and the electrode's 47 ms relaxation after Cin has charged bleeds
+away instead of being frozen. A late timer (two pfet_01v8_hvt on the load
+gate mg charging 1 pF with a few pA) then ties the reset to vss 0.1 to
+0.2 s after power-up, and a keeper holds its node at vdd in DC.
+
+The second version pulled rst to vss about 100 us after power-up. With the
+channel bench's 20 us step, out sat at 0.29 to 0.35 V and the gain fell to
+32 to 37 dB from charge injected in a single step. Without the hard-off the
+tracking release left f_L at 11.7 Hz at ff. Putting the diode in the
+switch's p-well forward-biased a junction (-12.7 mV at ff), and a switch of
+L = 3 um left 39.60 dB of gain at ss (L = 9 um gives 39.83 dB).
+
+The table above was made on the earlier bias core. On the matched core of
+section 1.6 ``make powerup`` gives +2.5 mV (tt) and +10.3 mV (ss_1v6_0c)
+without signal, and +10.9 mV and +33.9 mV with the sine. The residual with
+the sine misses 20 mV at ss_1v6_0c, because charging Cin lifts the electrode
+node by 0.26 mV through its 47 nF, which relaxes over 47 ms and shows 100
+times larger at out. At 70 C the pseudo-resistor rectifies the 100 mV
+output swing and the output sits about 42 mV low with the sine (ff_2v0_70c
+and ss_1v6_70c, from the same deck), an effect of large signals that the
+offset row cannot see.
+
+1.10 Well leakage of the pseudo-resistor
+----------------------------------------
+
+The pseudo-resistor's shared n-well has a junction to the substrate, which
+the first netlist left out. It is now the kit's n-well diode with an area of
+5.0 um2 and a perimeter of 9.6 um, for a well of about 3.3 um by 1.5 um
+around both devices and an n-tap. Its leakage is drawn from out through the
+pseudo-resistor. Over 30 samples at tt the mean output offset is 0.83 mV at
+27 C and 3.68 mV at 70 C (``make mismatch``), against 0.28 mV and about
+2.5 mV without the diode.

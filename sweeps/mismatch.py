@@ -138,8 +138,10 @@ Each bench was run by ``signoff sim {CONFIG} BENCH --corner CORNER
 --samples {SAMPLES}``, and the ac bench at every temperature of the
 bandwidth_mismatch row. The offset bench ran at 70 C as well as at 27 C,
 because the pseudo-resistor's well leakage grows with temperature. The
-figures were read from each sample's run.log. The netlists simulated were
-reported by signoff as follows.
+figures were read from each sample's run.log. Signoff reported the
+netlists as follows. It names the cells that it simulated as schematics, and
+a cell with a layout that it does not name (rubias_bias) was simulated from
+its extraction.
 
 {simulated}
 

@@ -2,11 +2,12 @@
 
 Rubias is an ECG and EMG recording channel for SKY130 1.8 V devices. A
 capacitively coupled amplifier gives 40 dB of gain from the electrode to the
-output, and its upper -3 dB bandwidth stays within 3 to 8 kHz at every corner.
-The amplifier is biased from a MOS-only reference that outputs the NMOS
-threshold voltage extrapolated to 0 K (VTH0). The reference core current is a
-multiple of the specific current, so the weak-inversion gm of the input pair
-follows mobility only, and neither a threshold nor a poly sheet resistance.
+output, and its upper -3 dB bandwidth stays within 3 to 8 kHz at every corner
+and over fixed-seed mismatch. The amplifier is biased from a MOS-only
+reference that outputs the NMOS threshold voltage extrapolated to 0 K (VTH0).
+The reference core current is a multiple of the specific current, so the
+weak-inversion gm of the input pair follows mobility only, and neither a
+threshold nor a poly sheet resistance.
 
 ## 1 Design
 
@@ -26,7 +27,7 @@ corner from the simulated gm of the input pair.
              |           +--[pseudo-R]------+    rubias_ota       out ---+--- out
   ref -------+---------------------------------- inp  (folded     |      |
              |                                        cascode)    CL     |
-             |     rubias_bias                          ^                |
+             |     rubias_bias (drawn)                  ^                |
              |     VTH0 reference + start-up            | tail vbpc      |
              |     + tail-bias generator ---------------+ vbn vbnc       |
              +-----------------------------------------------------------+
@@ -34,10 +35,10 @@ corner from the simulated gm of the input pair.
 
 The reference is the beta-multiplier of "A Voltage Reference Circuit for
 MOSFET Variation Compensation" (Ueno et al., 11th System LSI Workshop, 2007,
-sections 6 to 9). Its resistor is the triode NMOS xmr1 with its gate at vref,
-and a subthreshold gate-source stack adds the PTAT part that cancels the
-threshold's slope. The core current I_P is mirrored ten times into the OTA
-tail through a cascoded mirror. The start-up senses vref and pulls the
+sections 6 to 9). Its resistor is a triode NMOS stack (MR1) with its gate at
+vref, and a subthreshold gate-source stack adds the PTAT part that cancels
+the threshold's slope. The core current I_P is mirrored ten times into the
+OTA tail through a cascoded mirror. The start-up senses vref and pulls the
 mirror gate low whenever vref is low, in DC as well as during a supply ramp.
 
 The blocks and their ports are listed below. Each block is one SPICE
@@ -53,56 +54,121 @@ subcircuit in netlist/.
 | feedback network | rubias_feedback | vss in inn out |
 | channel | rubias | vdd vss in ref out |
 
-The reference was sized from closed-loop sweeps of rubias_vref over
-temperature (`make vref-sweep`). At tt and 1.8 V it gives I_P = 0.21 uA and
-VREF = 0.824 V, with 1.3 mV of VREF change from 0 to 70 C. The pseudo-resistor
-is one back-to-back pair of minimum pfet_01v8 devices, not a stack of two to
-four, because a stack would take seconds to bring x to its operating point
-after power-up.
+### 1.1 Bias core and matching
 
-Even one pair passes only about 20 pA at ss and 0 C, which would leave the
-output at a rail for hundreds of milliseconds after power-up. rubias_ota
-therefore contains a power-up reset. An NMOS switch holds x on out while the
-bias settles, so that the OTA charges Cin as a follower, and a timer charged
-from a scaled copy of I_P releases it 90 to 160 us after power-up. The gate
-is bled through a diode chain, so the switch opens over milliseconds and
-adds no static current. The switch devices are the only NMOS whose bodies
-are not on vss. They sit in isolated p-wells in a deep n-well on out, so that
-no junction connects x to a supply rail.
+The reference sets the tail current, so its mismatch moves gm1 and f_H as
+much as a process corner does. The core is therefore built from two unit
+devices, so that every ratio is a count of equal units. The device sizes are
+listed below.
+
+| device | unit | count |
+|---|---|---|
+| PMOS mirror (4 reference branches, 10 tail units, 2 bias branches) | pfet_01v8_lvt W = 8 um, L = 20 um | 16 |
+| M1, M2, MA, MB, MS | nfet_01v8 W = 16 um, L = 2 um | 1, 8, 1, 20, 2 |
+| MR1 (triode resistor) | nfet_01v8 W = 3 um, L = 19 um in series | 3 |
+| MC | nfet_01v8 W = 3 um, L = 10 um in series | 3 |
+
+`make mismatch-budget` gives each device's share of the tail current's
+sigma, from the kit's matching constants and a 1 mV gate-offset sensitivity
+run. The mirror diode xp2 is the largest term (2.1%), and the root-sum-square
+of all terms is 2.55% against 2.54% from 30 fixed-seed samples of the same
+schematic. At tt and 1.8 V, I_P is 0.206 uA and VREF is 0.797 V, which moves
+0.83 mV from 0 to 70 C (`make vref-sweep`).
+
+rubias_bias is drawn by layout/rubias_bias.py, a gdstk script that
+`make layout` runs into build/gds/rubias_bias.gds. M1, the eight units of M2
+and the two of MS share one common-centroid row, MA and the twenty units of
+MB another, and the sixteen PMOS units form one common-centroid array of four
+rows. Every row ends in shorted dummies. The core measures 16 985 um2
+(0.017 mm2). Every bench of the channel simulates its extracted netlist,
+with 1.65 pF of wiring capacitance, while the OTA and the feedback network
+stay schematic with estimated wire loads.
+
+### 1.2 Pseudo-resistor and power-up
+
+The pseudo-resistor is one back-to-back pair of minimum pfet_01v8 devices
+whose shared n-well sits on their common source. Its conduction is
+subthreshold, so the lower corner f_L runs from below 1 mHz at 0 C to about
+2.6 Hz at 70 C. ngspice's default gmin would cap its resistance near
+1e12 Ohm, so every deck runs with gmin = 1e-18 from the configuration's
+[spice] options. The well's junction to the substrate is in rubias_feedback
+as the kit's n-well diode (5.0 um2, 9.6 um of edge). Its leakage is drawn from
+out and raises the output offset at 70 C. The kit's combined library has no
+card for that diode, so models/ps2nw_mult.spice sets its two junction
+multipliers to the tt values, which scale only its capacitance.
+
+The pair passes too little current to charge Cin after power-up, so
+rubias_ota holds a power-up reset. An NMOS switch, in an isolated p-well tied
+to out inside a deep n-well on out, holds x on out while the bias settles.
+A timer charged from a scaled copy of the bias fires about 100 us after
+power-up. The switch then releases through a tracking diode that discharges
+its gate into out with a current falling as 1/t, so its resistance across
+Cf grows with time and the electrode's own relaxation bleeds away. A late
+timer (two pfet_01v8_hvt on the load gate charging 1 pF) turns the switch
+fully off 0.1 to 0.2 s after power-up. Every node of the reset is held by a
+conducting device in DC, and the reset draws no static current. The switch
+devices are the only NMOS whose bodies are not on vss, and the late timer
+is the only place where pfet_01v8 and pfet_01v8_hvt are used.
 
 ## 2 Results
 
 The table below gives each row of the specification with its limit, its
 figure at tt_1v8_27c and its worst figure over the three sign-off corners.
-Every figure comes from the schematic (no block is drawn yet). The tt
-figures come from `signoff sim signoff/rubias.toml BENCH --corner
-tt_1v8_27c`, and the worst figures from `signoff run signoff/rubias.toml`,
-both on the netlists of this commit.
+Every figure comes from `signoff run signoff/rubias.toml` on the netlists of
+commit 94dc3ab, whose benches simulate the extracted bias core with the OTA
+and the feedback network as schematics. Signoff's own table marks these rows
+"schematic", because the configuration is of kind models. The drawn core is
+signed off alone by `signoff run signoff/rubias_bias.toml`.
 
 | row | limit | tt_1v8_27c | worst, where | bench |
 |---|---|---|---|---|
-| tail_current_tt | stretch, measured only | 2.021 uA | | bias |
-| tail current spread over process | within 20% | | 6.6% | bias |
-| tail current spread over process and 0 to 70 C | stretch, 10% | | 11.4% | bias |
-| bandwidth | 3 to 8 kHz | 4.75 kHz | 3.88 kHz, ss_1v6_0c at 70 C | ac |
-| gain | 39.5 to 40.5 dB | 39.96 dB | 39.96 dB, ss_1v6_0c | ac |
-| noise | below 8 uVrms | 3.65 uVrms | 3.72 uVrms, ff_2v0_70c | noise |
-| offset | within 20 mV at 3 sigma | 2.54 mV | tt only, 30 samples | offset |
-| supply_rejection | at least 40 dB | 67.0 dB | 65.5 dB, ff_2v0_70c | psrr |
-| power | below 20 uW | 8.58 uW | tt only | channel |
-| function_typical | 39.5 to 40.5 dB | 39.90 dB | tt only | channel |
-| function | 39.5 to 40.5 dB | 39.90 dB | 39.88 dB, ss_1v6_0c | channel |
-| stability | at least 55 deg | 90.1 deg | 90.1 deg, ss_1v6_0c | loop |
-| reference_settling | at most 200 us | 7.9 us | 8.2 us, ss_1v6_0c | startup |
+| tail_current_tt | stretch, measured only | 2.013 uA | | bias |
+| tail current spread over process | within 20% | | 3.2% (1.949 uA at ss, 2.079 uA at ff) | bias |
+| tail current spread over process and 0 to 70 C | stretch, 10% | | 7.4% (1.896 uA at ss, 0 C, 2.162 uA at ff, 70 C) | bias |
+| tail_current_mismatch | stretch, measured only | 2.10% sigma over mean, 30 samples | tt only | bias |
+| bandwidth | 3 to 8 kHz | 4.74 kHz | 4.00 kHz, ss_1v6_0c at 70 C | ac |
+| bandwidth_mismatch | 3 to 8 kHz at 3 sigma | 4.44 to 5.01 kHz | 3.76 kHz, ss_1v6_0c at 70 C; 5.93 kHz, ff_2v0_70c at 0 C | ac |
+| gain | 39.5 to 40.5 dB | 39.94 dB | 39.94 dB, ss_1v6_0c | ac |
+| noise | below 8 uVrms | 3.47 uVrms | 3.54 uVrms, ff_2v0_70c | noise |
+| offset | within 20 mV at 3 sigma | -1.36 to 3.01 mV | tt only, 30 samples | offset |
+| supply_rejection | at least 40 dB | 69.1 dB | 68.3 dB, ff_2v0_70c | psrr |
+| power | below 20 uW | 8.37 uW | tt only | channel |
+| function_typical | 39.5 to 40.5 dB | 39.88 dB | tt only | channel |
+| function | 39.5 to 40.5 dB | 39.88 dB | 39.82 dB, ss_1v6_0c | channel |
+| stability | at least 55 deg | 90.2 deg | 90.2 deg, tt_1v8_27c | loop |
+| reference_settling | at most 200 us | 40.5 us | 41.9 us, ff_2v0_70c | startup |
+| reference_settling, core alone | at most 200 us | 33.5 us | 34.2 us, ss_1v6_0c | core_startup |
 | model_bandwidth | within 15% | not built | | model |
 | model_noise | stretch, within 1 dB | not built | | model |
 
-The shortest benches of the blocks were also run at the supply and
-temperature crossings that the sign-off corners leave out (`make crossing`).
-Their results are in doc/crossing.rst.
+The lower corner has no limit. The ac bench prints it, and `make mismatch`
+gives its mean over 30 samples, listed below (extracted core).
 
-Rows that miss, and parts of the specification that are not built yet,
-stand in signoff/pending with their figures and reasons. CI prints that list.
+| corner | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| tt_1v8_27c | 0.67 mHz | 21.5 mHz | 2.30 Hz |
+| ss_1v6_0c | 0.60 mHz | 18.9 mHz | 2.02 Hz |
+| ff_2v0_70c | 0.79 mHz | 24.7 mHz | 2.63 Hz |
+
+`make powerup` runs the channel from power-up to 2 s on the schematic and
+prints the output's distance from its own operating point, averaged over
+the 10 ms before 1 s. The results on commit 414c99d are listed below. The
+aim is 20 mV without signal, which is met. With the 1 mV sine the residual
+at ss_1v6_0c is 33.9 mV, because charging Cin disturbs the electrode node,
+which relaxes over 47 ms (doc/failures.rst, section 1.9).
+
+| corner | no signal | 1 mV, 100 Hz sine |
+|---|---|---|
+| tt_1v8_27c | +2.5 mV | +10.9 mV |
+| ss_1v6_0c | +10.3 mV | +33.9 mV |
+
+The mismatch spread of every bench figure is in doc/mismatch.rst, written by
+`make mismatch`. The shortest benches were also run on the schematic at the
+supply and temperature crossings that the sign-off corners leave out, with
+the saturation margins of the core's devices (`make crossing`, in
+doc/crossing.rst). Rows that miss, and parts of the specification that are
+not built yet, stand in signoff/pending with their figures and reasons. CI
+prints that list.
 
 ## 3 Use
 
@@ -111,26 +177,33 @@ Two commands do the whole set-up on a fresh machine and run the work.
 | command | what it does |
 |---|---|
 | `make run` | the channel's transient at tt_1v8_27c, printing its 100 Hz gain (gain_tran_db) and supply power (power_uw) |
-| `make test` | pytest of the measurement code, then `signoff run` on every configuration in signoff/ |
+| `make test` | pytest of the measurement and layout code, `make layout`, then `signoff run` on every configuration in signoff/ |
 
-The sizing and sweep targets are run by hand and write only under build/.
+The targets below are run by hand. Each writes only under build/, except the
+recorded runs, which rewrite their file in doc/.
 
 | command | what it does |
 |---|---|
+| `make layout` | build/gds/rubias_bias.gds from layout/rubias_bias.py |
 | `make gmid` | gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, ss and ff |
 | `make sizes` | device sizes of the OTA and tail-bias generator from those tables |
-| `make vref-sweep` | I_P, VREF and the overdrive of xmr1 over 0 to 70 C |
+| `make vref-sweep` | I_P, VREF and the overdrive of MR1 over 0 to 70 C |
+| `make mismatch-budget` | each core device's share of the tail current's sigma |
+| `make crossing` | the shortest benches at the supply and temperature crossings (doc/crossing.rst) |
+| `make mismatch` | 30 fixed-seed samples of the bias, startup, ac and offset benches (doc/mismatch.rst) |
+| `make powerup` | the output residual 50 ms, 1 s and 2 s after power-up |
 
 ## 4 Tools
 
-The project needs the tools below on the PATH. `make setup`, which both
-main targets call, installs the Python packages of requirements.txt.
+The project needs the tools below on the PATH. `make setup`, which every
+target calls, installs the Python packages of requirements.txt.
 
 | tool | use |
 |---|---|
 | ngspice 45 | every simulation, with the SKY130 models under $PDK_ROOT |
-| signoff | the sign-off command, which runs the benches at every corner and judges them against the locked limits |
-| python3 | sizing scripts and measurement code, with numpy, spicelib and pytest |
+| signoff | the sign-off command, which runs the benches at every corner, checks and extracts the drawn core, and judges the figures against the locked limits |
+| Magic, netgen, KLayout | DRC, LVS and extraction of the drawn core, run by signoff |
+| python3 | sizing scripts, measurement code and the layout script, with numpy, spicelib, gdstk and pytest |
 
 Raw files are read with spicelib (`RawRead` in its ngspice dialect) rather
 than a parser of the project's own. Because spicelib accepts a text file
