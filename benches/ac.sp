@@ -33,8 +33,8 @@ echo "vtail_v = $&vtail_v"
 if supply_ua < 1.5
   echo "Error: supply current $&supply_ua uA, the bias has not started"
 else
-* The sweep starts far below the lower corner, which falls to microhertz at
-* ss_1v6_0c once gmin no longer shunts the pseudo-resistor.
+* The sweep starts far below the lower corner, which falls below 1 mHz at
+* 0 C once gmin no longer shunts the pseudo-resistor.
   ac dec 50 100n 1meg
   let gain = db(v(out) / v(in))
   meas ac gain_db find gain at=100

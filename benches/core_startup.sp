@@ -17,19 +17,27 @@ xdead  vdd_d 0 vref_d tail_d vbpc_d vbn_d vbnc_d rubias_bias
 
 * ---------------------------------------------------------------- OTA loads
 * Gate capacitance of the OTA's devices on each bias line, as Cox W L with
-* Cox = 8.3 fF/um2. The tail current flows into a 0 V ammeter.
+* Cox = 8.3 fF/um2. The tail feeds the OTA's input pair through a 0 V
+* ammeter, with both gates at the 0.6 V reference, so the tail cascode sees
+* its own operating voltage.
+vcm    cm   0 0.6
+
 cvbn   vbn  0 16.6p
 cvbnc  vbnc 0 2.5p
 cvbpc  vbpc 0 1.8p
-vtail  tail 0 0
+vtail  tail pair 0
+xpa    0 cm pair pair sky130_fd_pr__pfet_01v8_lvt w=134 l=3 ad=38.86 as=38.86 pd=268.6 ps=268.6
+xpb    0 cm pair pair sky130_fd_pr__pfet_01v8_lvt w=134 l=3 ad=38.86 as=38.86 pd=268.6 ps=268.6
 
 cvbn_d  vbn_d  0 16.6p
 cvbnc_d vbnc_d 0 2.5p
 cvbpc_d vbpc_d 0 1.8p
-vtail_d tail_d 0 0
+vtail_d tail_d pair_d 0
+xpa_d   0 cm pair_d pair_d sky130_fd_pr__pfet_01v8_lvt w=134 l=3 ad=38.86 as=38.86 pd=268.6 ps=268.6
+xpb_d   0 cm pair_d pair_d sky130_fd_pr__pfet_01v8_lvt w=134 l=3 ad=38.86 as=38.86 pd=268.6 ps=268.6
 
 .control
-save v(vref) v(vref_d) i(vramp) i(vdead) i(vtail)
+save v(vref) v(vref_d) v(tail) i(vramp) i(vdead) i(vtail)
 
 * ---------------------------------------------------------------- operating point
 * A biased core draws microamperes and holds vref near VTH0. The
@@ -44,7 +52,9 @@ let dead_supply_ua = -i(vdead) * 1e6
 let dead_biased = (dead_supply_ua gt 1.5) and (dead_vref_v gt 0.5)
 echo "vref_v = $&vref_v"
 echo "supply_ua = $&supply_ua"
+let vtail_v = v(tail)
 echo "itail_ua = $&itail_ua"
+echo "vtail_v = $&vtail_v"
 echo "biased = $&biased"
 echo "dead_vref_v = $&dead_vref_v"
 echo "dead_supply_ua = $&dead_supply_ua"

@@ -187,6 +187,12 @@ the ramp source at its DC value, and that point is checked separately to
 be the biased one (supply current above 1.5 uA and vref above 0.5 V). The
 30 samples at ss_1v6_0c then read 7.9 to 8.7 us on the first circuit.
 
+The bench of the core alone (core_startup.sp) first drained the tail into a
+0 V ammeter, which put about 1 V more across the tail cascode than the OTA
+does. The tail now feeds a copy of the OTA's input pair with its gates at
+0.6 V, so the tail sits at 0.99 V at tt as in the channel, and the core
+settles in 34.5 us at tt and 42.0 us at ff_2v0_70c.
+
 1.8 Layout of the bias core
 ---------------------------
 

@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from rubias.figures import FigureError, printed_figures  # noqa: E402
 from rubias.ngspice import SimulationError, kit, model_header, run_deck  # noqa: E402
 
 BUILD   = ROOT / "build" / "mismatch"
@@ -182,19 +183,13 @@ def deck(netlists, process, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def figures(text):
-    values = dict(re.findall(r"^(itail_a|vref_v) = (\S+)$", text, re.M))
-    if len(values) != 2:
-        raise BudgetError("a run printed no tail current")
-    return float(values["itail_a"]), float(values["vref_v"])
-
-
 def simulate(job):
     folder, netlists, process, seed = job
     text = run_deck(folder, "run", deck(netlists, process, seed))
     if "stepping failed" in text:
         raise BudgetError(f"the operating point in {folder} did not converge")
-    return figures(text)
+    values = printed_figures(text, ("itail_a", "vref_v"))
+    return values["itail_a"], values["vref_v"]
 
 
 # ---------------------------------------------------------------------------
@@ -284,7 +279,7 @@ def table(found, nominal, drawn, vref):
 def main():
     try:
         result = budget()
-    except (SimulationError, BudgetError) as error:
+    except (SimulationError, BudgetError, FigureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     text = table(*result)

@@ -118,7 +118,9 @@ Every figure comes from `signoff run signoff/rubias.toml` on the netlists of
 commit 94dc3ab, whose benches simulate the extracted bias core with the OTA
 and the feedback network as schematics. Signoff's own table marks these rows
 "schematic", because the configuration is of kind models. The drawn core is
-signed off alone by `signoff run signoff/rubias_bias.toml`.
+signed off alone by `signoff run signoff/rubias_bias.toml`, which gives the
+core-alone row on commit 9c5a0d1 and later, with the OTA's input pair as the
+tail's load.
 
 | row | limit | tt_1v8_27c | worst, where | bench |
 |---|---|---|---|---|
@@ -137,7 +139,7 @@ signed off alone by `signoff run signoff/rubias_bias.toml`.
 | function | 39.5 to 40.5 dB | 39.88 dB | 39.82 dB, ss_1v6_0c | channel |
 | stability | at least 55 deg | 90.2 deg | 90.2 deg, tt_1v8_27c | loop |
 | reference_settling | at most 200 us | 40.5 us | 41.9 us, ff_2v0_70c | startup |
-| reference_settling, core alone | at most 200 us | 33.5 us | 34.2 us, ss_1v6_0c | core_startup |
+| reference_settling, core alone | at most 200 us | 34.5 us | 42.0 us, ff_2v0_70c | core_startup |
 | model_bandwidth | within 15% | not built | | model |
 | model_noise | stretch, within 1 dB | not built | | model |
 
