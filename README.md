@@ -119,7 +119,7 @@ commit 94dc3ab, whose benches simulate the extracted bias core with the OTA
 and the feedback network as schematics. Signoff's own table marks these rows
 "schematic", because the configuration is of kind models. The drawn core is
 signed off alone by `signoff run signoff/rubias_bias.toml`, which gives the
-core-alone row on commit 9c5a0d1 and later, with the OTA's input pair as the
+core-alone row on commit ede0f73, with the OTA's input pair as the
 tail's load.
 
 | row | limit | tt_1v8_27c | worst, where | bench |
