@@ -62,5 +62,9 @@ mismatch: setup
 powerup: setup
 	$(PYTHON) sweeps/powerup.py
 
+.PHONY: plots
+plots: setup layout
+	$(PYTHON) sweeps/plots.py
+
 clean:
 	rm -rf build

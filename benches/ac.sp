@@ -43,6 +43,9 @@ else
   meas ac fl_hz when gain=$&corner_db rise=1
   let fh_khz = fh_hz / 1000
   echo "fh_khz = $&fh_khz"
+
+* response for the datasheet plots
+  write ac.raw v(out) v(in)
 end
 .endc
 

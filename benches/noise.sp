@@ -30,6 +30,10 @@ else
   noise v(out) vsig dec 50 1 1k
   let vn_uvrms = inoise_total * 1e6
   echo "vn_uvrms = $&vn_uvrms"
+
+* input-referred density for the datasheet plots
+  setplot noise1
+  write noise.raw inoise_spectrum
 end
 .endc
 

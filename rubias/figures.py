@@ -39,6 +39,14 @@ def sample_statistics(values):
     return float(values.mean()), float(values.std(ddof=1)), float(values.min()), float(values.max())
 
 
+def sigma_band(values, sigmas=3):
+    """Mean less sigmas sample sigmas, the mean, and the mean plus sigmas sample sigmas."""
+    if not np.isfinite(sigmas) or sigmas <= 0:
+        raise FigureError(f"a band needs a positive number of sigmas, got {sigmas}")
+    mean, sigma, _, _ = sample_statistics(values)
+    return mean - sigmas * sigma, mean, mean + sigmas * sigma
+
+
 def simple_table(headers, rows):
     """reStructuredText simple table, each column as wide as its widest cell."""
     widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]

@@ -53,6 +53,19 @@ def upper_3db_hz(frequency, response, reference_hz=100.0):
     return 10 ** (log_f[index - 1] + fraction * (log_f[index] - log_f[index - 1]))
 
 
+def integrated_rms(frequency, density):
+    """RMS over the whole sweep of a density given per root hertz, by the trapezoid rule on its square."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.abs(np.asarray(density))
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise MeasureError("frequency and density must be equal 1-D arrays of 2 points or more")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("frequency must be positive and increasing")
+    if not np.all(np.isfinite(density)):
+        raise MeasureError("density must be finite")
+    return float(np.sqrt(np.trapezoid(density ** 2, frequency)))
+
+
 def worst_corner(figures, minimum=None, maximum=None):
     """Corner whose figure has the least margin to its limits, and that figure.
 
