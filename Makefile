@@ -8,7 +8,7 @@ CORNER  ?= tt_1v8_27c
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff layout gmid sizes vref-sweep mismatch-budget crossing mismatch powerup clean
+.PHONY: setup run test pytest signoff layout gmid sizes vref-sweep mismatch-budget crossing mismatch powerup model-check clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -51,6 +51,13 @@ vref-sweep: setup
 
 mismatch-budget: setup
 	$(PYTHON) sizing/mismatch_budget.py
+
+# ---------------------------------------------------------------- model
+MODEL_LOG := build/signoff/rubias.sim.model/spec/model/tt_1v8_27c/command.log
+
+model-check: layout
+	$(SIGNOFF) sim signoff/rubias.toml model --corner tt_1v8_27c
+	$(PYTHON) -m model.check $(MODEL_LOG)
 
 # ---------------------------------------------------------------- recorded runs
 crossing: setup
