@@ -7,8 +7,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from model import netlist as cells
 from model import rubias_model as rm
 from rubias.figures import FigureError, printed_figures
@@ -21,11 +19,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # ---------------------------------------------------------------------------
 # Plan
 # ---------------------------------------------------------------------------
-BAND_HZ        = (1.0, 1000.0)
-REFERENCE_V    = 0.6
-LEAST_SUPPLY_UA = 1.5        # the channel benches' dead-bias threshold
-LOOP_GAIN      = 1000        # DC loop that holds the OTA output at the reference
-LOOP_CAP_F     = 1e12        # so that the loop is open from far below 1 Hz
+BAND_HZ         = (1.0, 1000.0)
+REFERENCE_V     = 0.6
+LEAST_SUPPLY_UA = 1.5         # the channel benches' dead-bias threshold
+LOOP_GAIN       = 1000        # DC loop that holds the OTA output at the reference
+LOOP_CAP_F      = 1e12        # so that the loop is open from far below 1 Hz
 
 PAIR     = ("xm1", "xm2")
 SINKS    = (("xm3a", "xm3b", "xm3c"), ("xm4a", "xm4b", "xm4c"))
@@ -55,7 +53,6 @@ def corner():
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
         "name":    os.environ["SIGNOFF_CORNER"],
         "temp":    float(os.environ["SIGNOFF_TEMP"]),
-        "vdd":     float(os.environ["SIGNOFF_VDD"]),
     }
 
 
@@ -354,6 +351,9 @@ def evaluate(place, caps, ota, feedback, ota_instances):
     shape = lambda frequency: rm.noise_gain_power(frequency, c_in, c_f, c_p, conductance)
     ota_power = rm.band_power(white, flicker, alpha, *BAND_HZ, shape=shape)
     feed_power = rm.band_power(rm.thermal_density(r_feed, place["temp"]), 0.0, 1.0, *BAND_HZ, shape=shape)
+    # The pseudo-resistor's noise current is the block's own .noise, not 4kTG.
+    # Most of its conductance is MOS junctions, which have no noise source in
+    # ngspice, so 4kTG is printed beside it and left out of the total.
     pseudo_density = feedback["density"] * rm.current_to_input_power(feedback["frequency"], c_in)
     pseudo_power = rm.sampled_band_power(feedback["frequency"], pseudo_density, *BAND_HZ)
     thermal_current = 4 * rm.BOLTZMANN * (place["temp"] + rm.KELVIN) * conductance
