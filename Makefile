@@ -8,7 +8,7 @@ CORNER  ?= tt_1v8_27c
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup run test pytest signoff layout gmid sizes vref-sweep mismatch-budget crossing mismatch powerup model-check clean
+.PHONY: setup run test pytest signoff layout gmid sizes vref-sweep mismatch-budget crossing mismatch powerup plots model-check clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -69,7 +69,6 @@ mismatch: setup
 powerup: setup
 	$(PYTHON) sweeps/powerup.py
 
-.PHONY: plots
 plots: setup layout
 	$(PYTHON) sweeps/plots.py
 
