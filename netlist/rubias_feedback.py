@@ -16,7 +16,7 @@ UNIT_UM = 10.0        # 206 fF with the kit's 0.15 um edge bias
 INPUT_UNITS = 100     # Cin/Cf sets the 40 dB gain
 FEEDBACK_UNITS = 1
 PSEUDO_W_UM = 0.42    # least width, least leakage
-PSEUDO_L_UM = 1.0     # about 7e11 Ohm a pair at ff_2v0_70c
+PSEUDO_L_UM = 1.0     # about 1e12 Ohm a pair at ff_2v0_70c
 LOAD_PLATES = 4       # the kit draws MIM plates up to 30 um
 LOAD_PLATE_UM = 24.35 # 4 x 1.20 pF, sets f_H from the simulated gm1
 WELL_AREA_UM2 = 5.0   # 3.3 x 1.5 um: both devices on one diffusion, an n-tap
@@ -58,7 +58,7 @@ def netlist():
         "* on the sources. Driven hard, one device conducts as a well diode and the",
         "* other as a diode-connected MOS, so x reaches the reference within a few",
         "* milliseconds of power-up. A stack of two pairs would take seconds.",
-        pfet("xpra", "inn", "inn", "well", "well") + " $ least width, 7e11 Ohm at ff_2v0_70c",
+        pfet("xpra", "inn", "inn", "well", "well") + " $ least width, about 1e12 Ohm a pair at ff_2v0_70c",
         pfet("xprb", "out", "out", "well", "well") + " $ matches xpra",
         "",
         "* junction of the shared n-well to the substrate",
