@@ -18,12 +18,12 @@ def main(arguments):
     try:
         gain = printed_figures(log.read_text(), ["gain_db"])["gain_db"]
     except (OSError, FigureError) as error:
-        print(f"model gain unread from {log}: {error}")
+        print(f"gain_db unread from {log}: {error}")
         return 1
     if abs(gain - GAIN_DB) > TOLERANCE_DB:
-        print(f"model gain {gain:.2f} dB lies outside {GAIN_DB:g} +- {TOLERANCE_DB:g} dB")
+        print(f"model gain lies outside {GAIN_DB:g} +- {TOLERANCE_DB:g} dB: {gain:.2f} dB")
         return 1
-    print(f"model gain {gain:.2f} dB lies within {GAIN_DB:g} +- {TOLERANCE_DB:g} dB")
+    print(f"gain_db {gain:.2f} dB, within {GAIN_DB:g} +- {TOLERANCE_DB:g} dB")
     return 0
 
 

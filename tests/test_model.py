@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import check
 from model import netlist as cells
 from model import rubias_model as rm
 
@@ -149,3 +150,20 @@ def test_header_without_card_is_refused(tmp_path):
     header.write_text("* no capacitor parameters\n")
     with pytest.raises(cells.NetlistError, match="capacitor parameters"):
         cells.mim_card(header)
+
+
+# ---------------------------------------------------------------- gain check
+@pytest.mark.parametrize("gain, code", [(39.96, 0), (40.49, 0), (33.96, 1), (46.02, 1)])
+def test_gain_check(tmp_path, capsys, gain, code):
+    log = tmp_path / "command.log"
+    log.write_text(f"fh_khz = 4.72\ngain_db = {gain}\n")
+    assert check.main(["check", str(log)]) == code
+    assert ("model gain lies outside" in capsys.readouterr().out) == bool(code)
+
+
+def test_gain_check_without_figure_fails(tmp_path, capsys):
+    log = tmp_path / "command.log"
+    log.write_text("fh_khz = 4.72\n")
+    assert check.main(["check", str(log)]) == 1
+    assert check.main(["check", str(tmp_path / "missing.log")]) == 1
+    assert "model gain lies outside" not in capsys.readouterr().out
