@@ -65,7 +65,8 @@ current netlists.
      - serious
      - faults are Cf drawn as two units and the start-up's sense gate on a
        wrong node, and settling is measured against the biased value
-     - the two [[fault]] entries of the channel configuration
+     - the three [[fault]] entries of the channel configuration, one of
+       which fails on the model's gain (``make model-check``)
      - yes
    * - DR6
      - a start-up that acts only during the ramp leaves the zero-current
@@ -82,7 +83,8 @@ current netlists.
      - moderate
      - least gate areas of 400 um2 (pair) and 1000 um2 (sinks), and R above
        3e11 Ohm at ff_2v0_70c
-     - noise bench at every corner
+     - noise bench at every corner, and the model bench's breakdown by
+       source
      - yes
    * - DR8
      - a series voltage source at the 400 MOhm OTA output reads about 100
@@ -100,6 +102,16 @@ current netlists.
        bench of the channel simulates its extraction
      - every bench of signoff/rubias.toml, and reference_settling on the
        core alone in signoff/rubias_bias.toml
+     - yes
+   * - SR2
+     - .noise gives the MOS junctions no noise, yet junctions carry most of
+       the conductance from x to out (2.84 pS at ff_2v0_70c), so the noise
+       row reads about 1.2 dB low at ff_2v0_70c
+     - moderate
+     - none in the simulator. The model bench prints the junctions' 4kTG
+       term beside its total, and the datasheet gives the noise with that
+       term added
+     - model bench at every corner (vn_pseudo_4ktg_uvrms)
      - yes
    * - RV1
      - the reference's mismatch gives the tail current a sigma of 11.7%,
@@ -162,7 +174,8 @@ A yes in the run column means that the covering bench or make target ran
 on the netlists of this commit. The benches ran in
 ``signoff run signoff/rubias.toml``, which simulates the extracted bias
 core, and in ``signoff run signoff/rubias_bias.toml`` for the core alone.
-Their figures are in the README's result table. The recorded runs
+Their figures are in the datasheet, doc/datasheet.rst, from the release
+runs of both configurations on commit f68afb7. The recorded runs
 (``make mismatch``, ``make powerup``, ``make crossing`` and
 ``make mismatch-budget``) wrote the figures quoted in the README and in
 doc/mismatch.rst and doc/crossing.rst.
@@ -174,4 +187,6 @@ some at ss_1v6_0c and 0 C only after true gmin stepping. RV3: out is
 2.5 mV (tt) and 10.3 mV (ss_1v6_0c) from its operating point at 1 s without
 signal, and 10.9 mV and 33.9 mV with the 1 mV sine. RV4: the mean offset at
 tt is 0.83 mV at 27 C and 3.68 mV at 70 C. RV5: the startup bench reads 39.2
-to 40.6 us over 30 samples at ss_1v6_0c.
+to 40.6 us over 30 samples at ss_1v6_0c. SR2: the model bench prints the junctions'
+4kTG term as 0.17 uVrms at tt_1v8_27c, 0.02 uVrms at ss_1v6_0c and
+2.05 uVrms at ff_2v0_70c, against 3.54 uVrms from .noise at ff_2v0_70c.

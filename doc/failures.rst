@@ -219,13 +219,13 @@ operating point at ss_1v6_0c did not converge. Three versions were run
 through ``make powerup`` (2 s from power-up, residual as the mean of out
 over the 10 ms before 1 s, minus the channel's own operating point).
 
-==============================  ========  ========  ========  ========
-version                         tt quiet  tt sine   ss quiet  ss sine
-==============================  ========  ========  ========  ========
-first reset                     +30.9 mV  +106.5 mV op fails  op fails
-single switch, rst pulled low   +27.1 mV  +11.5 mV  +35.1 mV  +44.6 mV
-tracking release, kept          +3.3 mV   +11.6 mV  +3.1 mV   +26.5 mV
-==============================  ========  ========  ========  ========
+==============================  ========  =========  ========  ========
+version                         tt quiet  tt sine    ss quiet  ss sine
+==============================  ========  =========  ========  ========
+first reset                     +30.9 mV  +106.5 mV  op fails  op fails
+single switch, rst pulled low   +27.1 mV  +11.5 mV   +35.1 mV  +44.6 mV
+tracking release, kept          +3.3 mV   +11.6 mV   +3.1 mV   +26.5 mV
+==============================  ========  =========  ========  ========
 
 The kept version releases through a diode xdr that discharges rst into out
 with a current of C*n*UT/t at every corner. The switch copies that current
@@ -262,3 +262,30 @@ around both devices and an n-tap. Its leakage is drawn from out through the
 pseudo-resistor. Over 30 samples at tt the mean output offset is 0.83 mV at
 27 C and 3.68 mV at 70 C (``make mismatch``), against 0.28 mV and about
 2.5 mV without the diode.
+
+1.11 Model bench read the OTA's gain and input capacitance wrong
+-----------------------------------------------------------------
+
+The model bench holds the OTA's output at 0.6 V with a DC-only loop back to
+inp. With a loop capacitor of 1e9 F the loop was still closed at 0.01 Hz,
+and A0 read 7% low. At 1e12 F, with the lowest point at 1 Hz, A0 from
+gm1/g_out agrees with the directly simulated gain within 1.3%. The first
+reading of Cp, with out free, counted the reset switch's drain junction
+from x to out multiplied by A0, and would have swamped the pair's gate
+capacitance. Cp is now taken at 1 kHz with out held at AC ground, and gives
+0.48 pF at tt.
+
+1.12 Junction noise missing from .noise
+---------------------------------------
+
+ngspice gives the MOS junctions no noise source. Most of the conductance
+from x to out is junction conductance at zero bias: at ff_2v0_70c the
+pseudo-resistor pair's drain junctions give 0.98 pS and the reset switch's
+drain junction 1.86 pS, while the pair's channels give 0.05 pS. The channel's
+.noise therefore counts only the n-well diode's shot noise (0.36 uVrms at
+ff_2v0_70c), while 4kTG of the same 2.84 pS would give 2.05 uVrms. With that
+term added, the input-referred noise at ff_2v0_70c would be about 4.1 uVrms
+against the 3.54 uVrms of the noise row, 1.2 dB more and still within
+8 uVrms. At tt and 27 C the term is 0.17 uVrms. There is no fix
+in the simulator. The model bench prints the term (vn_pseudo_4ktg_uvrms)
+beside its total, and the datasheet states both.

@@ -87,11 +87,15 @@ stay schematic with estimated wire loads.
 ### 1.2 Pseudo-resistor and power-up
 
 The pseudo-resistor is one back-to-back pair of minimum pfet_01v8 devices
-whose shared n-well sits on their common source. Its conduction is
-subthreshold, so the lower corner f_L runs from below 1 mHz at 0 C to about
-2.6 Hz at 70 C. ngspice's default gmin would cap its resistance near
-1e12 Ohm, so every deck runs with gmin = 1e-18 from the configuration's
-[spice] options. The well's junction to the substrate is in rubias_feedback
+whose shared n-well sits on their common source. The lower corner f_L runs
+from below 1 mHz at 0 C to about 2.6 Hz at 70 C. Note that most of the
+conductance from x to out is junction conductance at zero bias, not channel
+conductance. At ff_2v0_70c the pair's drain junctions give 0.98 pS and the
+reset switch's drain junction (x to its p-well on out) another 1.86 pS,
+against 0.05 pS of channel conductance, so the reset switch sets about two
+thirds of f_L (model bench). ngspice's default gmin would cap the
+resistance near 1e12 Ohm, so every deck runs with gmin = 1e-18 from the
+configuration's [spice] options. The well's junction to the substrate is in rubias_feedback
 as the kit's n-well diode (5.0 um2, 9.6 um of edge). Its leakage is drawn from
 out and raises the output offset at 70 C. The kit's combined library has no
 card for that diode, so models/ps2nw_mult.spice sets its two junction
@@ -112,65 +116,43 @@ is the only place where pfet_01v8 and pfet_01v8_hvt are used.
 
 ## 2 Results
 
-The table below gives each row of the specification with its limit, its
-figure at tt_1v8_27c and its worst figure over the three sign-off corners.
-Every figure comes from `signoff run signoff/rubias.toml` on the netlists of
-commit 94dc3ab, whose benches simulate the extracted bias core with the OTA
-and the feedback network as schematics. Signoff's own table marks these rows
-"schematic", because the configuration is of kind models. The drawn core is
-signed off alone by `signoff run signoff/rubias_bias.toml`, which gives the
-core-alone row on commit ede0f73, with the OTA's input pair as the
-tail's load.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the figures
+that an integrator needs, with their plots, the model's comparison with the
+transistors, the lower corner, the power-up residual and the area. The table
+below is its table of the specification's rows. Unless noted, every figure
+comes from `signoff run --release signoff/rubias.toml` on commit f68afb7
+(R1), which ended in SIGNOFF PASS. Its benches simulate the extracted bias
+core with the OTA and the feedback network as schematics, and signoff's own
+table marks these rows "schematic" because the configuration is of kind
+models. The core-alone row comes from `signoff run --release
+signoff/rubias_bias.toml` on the same commit (R2), which also ended in
+SIGNOFF PASS, and the gain's mismatch sigma from `make mismatch` on commit
+3f006c0 (R3).
 
-| row | limit | tt_1v8_27c | worst, where | bench |
-|---|---|---|---|---|
-| tail_current_tt | stretch, measured only | 2.013 uA | | bias |
-| tail current spread over process | within 20% | | 3.2% (1.949 uA at ss, 2.079 uA at ff) | bias |
-| tail current spread over process and 0 to 70 C | stretch, 10% | | 7.4% (1.896 uA at ss, 0 C, 2.162 uA at ff, 70 C) | bias |
-| tail_current_mismatch | stretch, measured only | 2.10% sigma over mean, 30 samples | tt only | bias |
-| bandwidth | 3 to 8 kHz | 4.74 kHz | 4.00 kHz, ss_1v6_0c at 70 C | ac |
-| bandwidth_mismatch | 3 to 8 kHz at 3 sigma | 4.44 to 5.01 kHz | 3.76 kHz, ss_1v6_0c at 70 C; 5.93 kHz, ff_2v0_70c at 0 C | ac |
-| gain | 39.5 to 40.5 dB | 39.94 dB | 39.94 dB, ss_1v6_0c | ac |
-| noise | below 8 uVrms | 3.47 uVrms | 3.54 uVrms, ff_2v0_70c | noise |
-| offset | within 20 mV at 3 sigma | -1.36 to 3.01 mV | tt only, 30 samples | offset |
-| supply_rejection | at least 40 dB | 69.1 dB | 68.3 dB, ff_2v0_70c | psrr |
-| power | below 20 uW | 8.37 uW | tt only | channel |
-| function_typical | 39.5 to 40.5 dB | 39.88 dB | tt only | channel |
-| function | 39.5 to 40.5 dB | 39.88 dB | 39.82 dB, ss_1v6_0c | channel |
-| stability | at least 55 deg | 90.2 deg | 90.2 deg, tt_1v8_27c | loop |
-| reference_settling | at most 200 us | 40.5 us | 41.9 us, ff_2v0_70c | startup |
-| reference_settling, core alone | at most 200 us | 34.5 us | 42.0 us, ff_2v0_70c | core_startup |
-| model_bandwidth | within 15% | not built | | model |
-| model_noise | stretch, within 1 dB | not built | | model |
-
-The lower corner has no limit. The ac bench prints it, and `make mismatch`
-gives its mean over 30 samples, listed below (extracted core).
-
-| corner | 0 C | 27 C | 70 C |
-|---|---|---|---|
-| tt_1v8_27c | 0.67 mHz | 21.5 mHz | 2.30 Hz |
-| ss_1v6_0c | 0.60 mHz | 18.9 mHz | 2.02 Hz |
-| ff_2v0_70c | 0.79 mHz | 24.7 mHz | 2.63 Hz |
-
-`make powerup` runs the channel from power-up to 2 s on the schematic and
-prints the output's distance from its own operating point, averaged over
-the 10 ms before 1 s. The results on commit 414c99d are listed below. The
-aim is 20 mV without signal, which is met. With the 1 mV sine the residual
-at ss_1v6_0c is 33.9 mV, because charging Cin disturbs the electrode node,
-which relaxes over 47 ms (doc/failures.rst, section 1.9).
-
-| corner | no signal | 1 mV, 100 Hz sine |
-|---|---|---|
-| tt_1v8_27c | +2.5 mV | +10.9 mV |
-| ss_1v6_0c | +10.3 mV | +33.9 mV |
+| row | limit | tt_1v8_27c, 27 C | worst, where | mismatch spread | source, run |
+|---|---|---|---|---|---|
+| tail current, process spread at 27 C and 1.8 V | within 20% | 2.013 uA | 3.2% (1.949 uA at ss_1v6_0c, 2.079 uA at ff_2v0_70c) | sigma/mean 2.10% at tt | extracted, R1 |
+| tail current, process and 0 to 70 C (stretch) | within 10% | 2.013 uA | 7.4% (1.896 uA at ss_1v6_0c and 0 C, 2.162 uA at ff_2v0_70c and 70 C) | | extracted, R1 |
+| upper -3 dB bandwidth | 3 to 8 kHz | 4.74 kHz | 4.00 kHz at ss_1v6_0c and 70 C, highest 5.62 kHz at ff_2v0_70c and 0 C | 3 sigma band 4.44 to 5.01 kHz at tt, widest 3.76 kHz (ss_1v6_0c, 70 C) to 5.93 kHz (ff_2v0_70c, 0 C) | extracted, R1 |
+| gain at 100 Hz | 39.5 to 40.5 dB | 39.94 dB | 39.94 dB at ss_1v6_0c | sigma 0.004 dB at tt (R3) | extracted, R1 |
+| input-referred noise, 1 Hz to 1 kHz, from .noise | below 8 uVrms | 3.47 uVrms | 3.54 uVrms at ff_2v0_70c, about 4.1 uVrms with the junction noise that .noise omits (model) | | extracted, R1 |
+| output offset from ref | within 20 mV at 3 sigma, tt | -1.36 to 3.01 mV at 3 sigma | tt only | 30 samples | extracted, R1 |
+| supply rejection at 100 Hz, input-referred | at least 40 dB | 69.1 dB | 68.3 dB at ff_2v0_70c | | extracted, R1 |
+| supply power | below 20 uW at tt | 8.37 uW | tt only | | extracted, R1 |
+| gain in transient, 1 mV at 100 Hz | 39.5 to 40.5 dB | 39.88 dB | 39.82 dB at ss_1v6_0c | | extracted, R1 |
+| phase margin with load | at least 55 deg | 90.2 deg | 90.2 deg at tt_1v8_27c | | extracted, R1 |
+| reference settling after a 10 us supply ramp, in the channel | within 200 us | 40.5 us | 41.9 us at ff_2v0_70c | | extracted, R1 |
+| reference settling, bias core alone | within 200 us | 34.5 us | 42.0 us at ff_2v0_70c | | extracted, R2 |
+| model against transistors, upper bandwidth | within 15% | 0.39% | 0.39% at tt_1v8_27c | | model, R1 |
+| model against .noise, integrated noise (stretch) | within 1 dB | 0.06 dB | 0.07 dB at ff_2v0_70c | | model, R1 |
 
 The mismatch spread of every bench figure is in doc/mismatch.rst, written by
 `make mismatch`. The shortest benches were also run on the schematic at the
 supply and temperature crossings that the sign-off corners leave out, with
 the saturation margins of the core's devices (`make crossing`, in
-doc/crossing.rst). Rows that miss, and parts of the specification that are
-not built yet, stand in signoff/pending with their figures and reasons. CI
-prints that list.
+doc/crossing.rst). A row that misses, or a part of the specification that is
+not built, stands in signoff/pending with its figure and reason, and CI
+prints that list. It is empty, because every row is met.
 
 ## 3 Use
 
@@ -179,7 +161,7 @@ Two commands do the whole set-up on a fresh machine and run the work.
 | command | what it does |
 |---|---|
 | `make run` | the channel's transient at tt_1v8_27c, printing its 100 Hz gain (gain_tran_db) and supply power (power_uw) |
-| `make test` | pytest of the measurement and layout code, `make layout`, then `signoff run` on every configuration in signoff/ |
+| `make test` | pytest of the measurement, model and layout code, `make layout`, then `signoff run` on every configuration in signoff/ |
 
 The targets below are run by hand. Each writes only under build/, except the
 recorded runs, which rewrite their file in doc/.
@@ -194,6 +176,8 @@ recorded runs, which rewrite their file in doc/.
 | `make crossing` | the shortest benches at the supply and temperature crossings (doc/crossing.rst) |
 | `make mismatch` | 30 fixed-seed samples of the bias, startup, ac and offset benches (doc/mismatch.rst) |
 | `make powerup` | the output residual 50 ms, 1 s and 2 s after power-up |
+| `make plots` | the datasheet's plots in doc/plots/, from fresh `signoff sim` runs |
+| `make model-check` | the model bench at tt_1v8_27c, failing unless the model's gain is 40 dB within 0.5 dB |
 
 ## 4 Tools
 
@@ -205,7 +189,7 @@ target calls, installs the Python packages of requirements.txt.
 | ngspice 45 | every simulation, with the SKY130 models under $PDK_ROOT |
 | signoff | the sign-off command, which runs the benches at every corner, checks and extracts the drawn core, and judges the figures against the locked limits |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the drawn core, run by signoff |
-| python3 | sizing scripts, measurement code and the layout script, with numpy, spicelib, gdstk and pytest |
+| python3 | sizing scripts, measurement code, the channel model and the layout script, with numpy, spicelib, gdstk and pytest, and matplotlib for the plots |
 
 Raw files are read with spicelib (`RawRead` in its ngspice dialect) rather
 than a parser of the project's own. Because spicelib accepts a text file
