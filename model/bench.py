@@ -356,8 +356,7 @@ def evaluate(place, caps, ota, feedback, ota_instances):
     # ngspice, so 4kTG is printed beside it and left out of the total.
     pseudo_density = feedback["density"] * rm.current_to_input_power(feedback["frequency"], c_in)
     pseudo_power = rm.sampled_band_power(feedback["frequency"], pseudo_density, *BAND_HZ)
-    thermal_current = 4 * rm.BOLTZMANN * (place["temp"] + rm.KELVIN) * conductance
-    pseudo_4ktg = thermal_current / (2 * math.pi * c_in) ** 2 * (1 / BAND_HZ[0] - 1 / BAND_HZ[1])
+    pseudo_4ktg = rm.junction_thermal_power(conductance, place["temp"], c_in, *BAND_HZ)
 
     breakdown = {group: ota_power * share for group, share in ota["shares"].items()}
     breakdown["pseudo"] = pseudo_power

@@ -161,6 +161,19 @@ def noise_gain_power(frequency, c_in, c_f, c_p, conductance=0.0):
     return (conductance ** 2 + (omega * (c_in + c_f + c_p)) ** 2) / (omega * c_in) ** 2
 
 
+def junction_thermal_power(conductance, temperature_c, c_in, f_low, f_high):
+    """4kTG of the conductance from x to out, referred through Cin and integrated (V^2).
+
+    The integral of 4kTG/(2 pi f Cin)^2 from f1 to f2 is 4kTG/(2 pi Cin)^2 * (1/f1 - 1/f2).
+    """
+    current = 4 * BOLTZMANN * (finite("temperature", temperature_c) + KELVIN) * not_negative("conductance",
+                                                                                              conductance)
+    f_low, f_high = positive("lower band edge", f_low), positive("upper band edge", f_high)
+    if f_high <= f_low:
+        raise ValueError("the band's upper edge must lie above its lower edge")
+    return current / (2 * math.pi * positive("Cin", c_in)) ** 2 * (1 / f_low - 1 / f_high)
+
+
 def current_to_input_power(frequency, c_in):
     """A noise current at x, referred to the input through Cin: 1/(w Cin)^2."""
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
@@ -214,7 +227,7 @@ def band_power(white, flicker, alpha, f_low, f_high, shape=None):
 
     frequency = np.geomspace(f_low, f_high, 4001)
     density = (white + flicker * frequency ** -alpha) * np.asarray(shape(frequency), dtype=float)
-    return trapezoid(density, frequency)
+    return float(np.trapezoid(density, frequency))
 
 
 def sampled_band_power(frequency, density, f_low, f_high):
@@ -229,11 +242,7 @@ def sampled_band_power(frequency, density, f_low, f_high):
         raise ValueError(f"the band {f_low} to {f_high} Hz lies outside the sampled densities")
     grid = np.geomspace(f_low, f_high, 4001)
     values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
-    return trapezoid(values, grid)
-
-
-def trapezoid(values, grid):
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+    return float(np.trapezoid(values, grid))
 
 
 def rms(*powers):

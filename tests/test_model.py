@@ -167,3 +167,14 @@ def test_gain_check_without_figure_fails(tmp_path, capsys):
     assert check.main(["check", str(log)]) == 1
     assert check.main(["check", str(tmp_path / "missing.log")]) == 1
     assert "model gain lies outside" not in capsys.readouterr().out
+
+
+def test_junction_thermal_noise_closed_form():
+    # 4kTG at 27 C and 1 pS is 1.657e-32 A^2/Hz; through 20 pF from 1 Hz to 1 kHz
+    expected = 4 * rm.BOLTZMANN * 300.15 * 1e-12 / (2 * math.pi * 20e-12) ** 2 * (1 - 1e-3)
+    assert rm.junction_thermal_power(1e-12, 27.0, 20e-12, 1.0, 1e3) == pytest.approx(expected, rel=1e-12)
+    numeric = rm.band_power(4 * rm.BOLTZMANN * 300.15 * 1e-12, 0.0, 1.0, 1.0, 1e3,
+                            shape=lambda frequency: rm.current_to_input_power(frequency, 20e-12))
+    assert numeric == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(ValueError, match="Cin"):
+        rm.junction_thermal_power(1e-12, 27.0, 0.0, 1.0, 1e3)
