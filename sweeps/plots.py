@@ -21,7 +21,7 @@ from matplotlib.patches import Patch  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rubias.figures import FigureError, printed_figures, sigma_band  # noqa: E402
+from rubias.figures import FigureError, printed_figures, sample_statistics, sigma_band  # noqa: E402
 from rubias.measure import MeasureError, gain_db_at, integrated_rms, upper_3db_hz  # noqa: E402
 from rubias.ngspice import netlist_commit  # noqa: E402
 from rubias.raw import RawFileError, read_raw  # noqa: E402
@@ -276,7 +276,7 @@ def tail_plot(results, origin):
     temperature.legend(loc="lower right", fontsize=6.5)
 
     low, mean, high = sigma_band(results.tail_samples)
-    spread = (mean - low) / 3 / mean * 100
+    spread = sample_statistics(results.tail_samples)[1] / mean * 100
     mismatch.hist(results.tail_samples, bins=10, orientation="horizontal", color=COLORS["tt_1v8_27c"], alpha=0.7)
     mismatch.axhline(mean, color="0.2", lw=0.8, label=f"mean {mean:.3f} uA")
     mismatch.axhline(low, color="0.2", lw=0.8, ls=":", label=f"+- 3 sigma, sigma/mean {spread:.2f}%")
@@ -400,8 +400,9 @@ def main():
     for (corner, temp), value in sorted(results.tail_nominal.items()):
         print(f"tail  {corner} {temp:2d} C 1.8 V  {value:.4f} uA")
     low, mean, high = sigma_band(results.tail_samples)
+    sigma = sample_statistics(results.tail_samples)[1]
     print(f"tail  tt_1v8_27c 27 C 1.8 V {SAMPLES} samples  mean {mean:.4f}  band {low:.4f} to {high:.4f} uA  "
-          f"sigma/mean {(mean - low) / 3 / mean * 100:.2f}%")
+          f"sigma/mean {sigma / mean * 100:.2f}%")
     return 0
 
 
