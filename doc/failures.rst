@@ -289,3 +289,14 @@ against the 3.54 uVrms of the noise row, 1.2 dB more and still within
 8 uVrms. At tt and 27 C the term is 0.17 uVrms. There is no fix
 in the simulator. The model bench prints the term (vn_pseudo_4ktg_uvrms)
 beside its total, and the datasheet states both.
+
+1.13 Model gain fault seen without the fault
+--------------------------------------------
+
+The planted fault on the model's gain runs ``make model-check`` and is
+caught by the text that it prints. The first check printed "model gain"
+whether the gain met 40 dB or not, so ``signoff run --release`` reported
+that the command printed the fault's text without the fault, and the faults
+check failed. The check now prints "model gain lies outside" only when the
+gain misses, and a missing figure prints neither. Tests in
+tests/test_model.py hold both cases.
