@@ -20,7 +20,8 @@ build/.setup: requirements.txt
 	@mkdir -p build && touch $@
 
 # ---------------------------------------------------------------- main job
-run: setup
+# The channel simulates the extracted bias core, so its GDS is built first.
+run: setup layout
 	$(SIGNOFF) sim signoff/rubias.toml channel --corner $(CORNER)
 
 # ---------------------------------------------------------------- tests
