@@ -16,7 +16,7 @@ relec   sig    in 1meg noisy=0
 celec   sig    in 47n
 
 * ---------------------------------------------------------------- channel and next stage
-xdut    vdd 0 in ref out rubias
+xdut    vdd 0 vdd in ref out rubias
 cload   out    0  1p
 
 .control

@@ -12,7 +12,7 @@ Rubias reference start-up after a supply ramp
 * (core_startup.sp), because a second channel here leaves the slow corner's
 * operating point without a solution at the channel's low gmin.
 vramp   vdd_r 0 dc {vdd} pwl(0 0 10u {vdd})
-xramp   vdd_r 0 in_r ref_r out_r rubias
+xramp   vdd_r 0 vdd_r in_r ref_r out_r rubias
 
 * ---------------------------------------------------------------- reference input, electrode and next stage
 vrefin  refsrc 0 0.6

@@ -1,7 +1,7 @@
 * ============================================================================
 * rubias.spice - Rubias ECG/EMG recording channel
 * ============================================================================
-.subckt rubias vdd vss in ref out
+.subckt rubias vdd vss en in ref out
 
 * bias core
 xbias vdd vss vref tail vbpc vbn vbnc rubias_bias
