@@ -23,7 +23,7 @@ xdut    vdd 0 en in ref out rubias
 cload   out    0  1p
 
 .control
-save v(out) v(in) v(vdd) v(xdut.xrst.done)
+save v(out) v(in) v(vdd) v(xdut.xrst.done) v(xdut.xrst.hold)
 let period = 10m
 
 * ---------------------------------------------------------------- with the sine
@@ -31,6 +31,13 @@ tran 20u 0.8 0 20u
 meas tran done_v find v(xdut.xrst.done) at=0.35
 meas tran mean_sine avg v(out) from=0.78 to=0.8
 meas tran vdd_v find v(vdd) at=0.35
+
+* The detector must never fire on the sine, so its restores are counted.
+let points = length(time)
+let high = v(xdut.xrst.hold) gt (vdd_v / 2)
+let rising = (high[1,points - 1] - high[0,points - 2]) gt 0.5
+let during = time[1,points - 1] ge 0.4
+let restores = mean(rising * during) * (points - 1)
 
 * Harmonics over the last period, after the period's mean is taken out.
 let omega = 2 * pi * 100
@@ -68,6 +75,7 @@ let shift_mv = (tran1.mean_sine - mean_quiet) * 1000
 let settled = (tran1.done_v gt tran1.vdd_v / 2) and (done_quiet_v gt tran1.vdd_v / 2)
 if settled
   echo "out_peak_mv = $&tran1.out_peak_mv"
+  echo "restores = $&tran1.restores"
   echo "thd_pct = $&tran1.thd_pct"
   echo "shift_mv = $&shift_mv"
 else
