@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# powerup.py - output residual after power-up, to 2 s
+# powerup.py - output residual after power-up and wake, to 2 s
 # ============================================================================
 import argparse
 import shutil
@@ -32,6 +32,13 @@ CORNERS = ("tt_1v8_27c", "ss_1v6_0c")
 SIGNALS = {
     "quiet": ("0",              "2m"),
     "sine":  ("sin(0 1m 100)",  "50u"),
+}
+
+# The channel starts either with the supply ramp, en tied to vdd, or from
+# power-down, en rising 10 ms after the ramp. Times count from that start.
+STARTS = {
+    "supply": 0.0,
+    "en":     10e-3,
 }
 
 STOP_S = 2.0
@@ -79,6 +86,8 @@ def corners():
 CIRCUIT = """\
 * ---------------------------------------------------------------- supply and reference
 vdd     vdd    0  dc {{vdd}} pwl(0 0 10u {{vdd}})
+ven     ensrc  0  dc {{vdd}} {enable}
+ren     ensrc  en 1k
 vref    refsrc 0  0.6
 rref    refsrc ref 100k
 
@@ -88,15 +97,15 @@ relec   sig    in 1meg noisy=0
 celec   sig    in 47n
 
 * ---------------------------------------------------------------- channel and next stage
-xdut    vdd 0 vdd in ref out rubias
+xdut    vdd 0 en in ref out rubias
 cload   out    0  1p
 
 * ---------------------------------------------------------------- time steps
-* The reset gate falls from vdd within microseconds of the timer firing, and
-* a 2 ms step there leaves tens of millivolts of false charge on x. The pulse
-* edges force a step of at most 1 us over the first 2 ms and are not wired to
-* the channel.
-vstep   step   0  pulse(0 1 0 1u 1u 1u 4u 500)
+* The restore's hold ends within microseconds of its timer firing, and a
+* 2 ms step there leaves tens of millivolts of false charge on x. The pulse
+* edges force a step of at most 1 us over the first 2 ms after the start and
+* are not wired to the channel.
+vstep   step   0  pulse(0 1 {start:g} 1u 1u 1u 4u 500)
 rstep   step   0  1meg
 """
 
@@ -111,39 +120,42 @@ let op_supply_ua = -i(vdd) * 1e6
 echo "settled_v = $&settled_v"
 echo "op_supply_ua = $&op_supply_ua"
 
-save v(out) v(in) v(xdut.x) v(xdut.xota.rst) v(xdut.xota.timer) v(xdut.xota.late) i(vdd)
+save v(out) v(in) v(xdut.x) v(xdut.xrst.hold) v(xdut.xrst.done) i(vdd)
 tran 10u {stop:g} 0 {step}
 {measures}
-meas tran supply_a avg i(vdd) from=0.99 to=1
+meas tran supply_a avg i(vdd) from={supply_from:g} to={supply_to:g}
 let supply_1s_ua = -supply_a * 1e6
 echo "supply_1s_ua = $&supply_1s_ua"
 
 set filetype=binary
-write powerup.raw v(out) v(in) v(xdut.x) v(xdut.xota.rst) v(xdut.xota.timer) v(xdut.xota.late)
+write powerup.raw v(out) v(in) v(xdut.x) v(xdut.xrst.hold) v(xdut.xrst.done)
 .endc
 """
 
 
-def measures():
+def measures(offset):
     lines = []
     for label, (start, stop) in WINDOWS.items():
-        lines += [f"meas tran out_{label} avg v(out) from={start:g} to={stop:g}",
+        lines += [f"meas tran out_{label} avg v(out) from={start + offset:g} to={stop + offset:g}",
                   f"let residual_{label}_mv = (out_{label} - op1.settled_v) * 1000",
                   f'echo "residual_{label}_mv = $&residual_{label}_mv"']
     return "\n".join(lines)
 
 
-def deck(corner, signal, options, includes, netlists):
+def deck(corner, start, signal, options, includes, netlists):
     source, step = SIGNALS[signal]
+    offset = STARTS[start]
+    enable = "pwl(0 0 10u {vdd})" if offset == 0 else f"pwl(0 0 {offset:.9g} 0 {offset + 10e-9:.9g} {{vdd}})"
     lines = ["Rubias output residual after power-up",
-             f"* {corner.name}, {signal}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C"]
+             f"* {corner.name}, {start}, {signal}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C"]
     lines += model_header(corner.process, corner.cap)
     lines += [f".option seed=1 {options}",
               f".temp {corner.temp:g}",
               f".param vdd={corner.vdd:g}"]
     lines += [f".include {path}" for path in [*includes, *netlists]]
-    lines += ["", CIRCUIT.format(signal=source),
-              CONTROL.format(stop=STOP_S, step=step, measures=measures()), ".end"]
+    lines += ["", CIRCUIT.format(signal=source, enable=enable, start=offset),
+              CONTROL.format(stop=STOP_S + offset, step=step, measures=measures(offset),
+                             supply_from=0.99 + offset, supply_to=1 + offset), ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -153,6 +165,7 @@ def deck(corner, signal, options, includes, netlists):
 @dataclass
 class Run:
     corner: Corner
+    start: str
     signal: str
     deck: str
     figures: dict = field(default_factory=dict)
@@ -161,7 +174,7 @@ class Run:
 
     @property
     def folder(self):
-        return BUILD / self.corner.name / self.signal
+        return BUILD / self.corner.name / self.start / self.signal
 
 
 def simulate(run):
@@ -183,13 +196,13 @@ def simulate(run):
 # Results
 # ---------------------------------------------------------------------------
 def table(runs):
-    headers = ["corner", "signal", "settled (V)", *(f"at {label} (mV)" for label in WINDOWS), "supply (uA)", "run (s)"]
+    headers = ["corner", "start", "signal", "settled (V)", *(f"at {label} (mV)" for label in WINDOWS), "supply (uA)", "run (s)"]
     rows = []
     for run in runs:
         if run.failure:
-            rows.append([run.corner.name, run.signal, "failed", *[""] * (len(headers) - 3)])
+            rows.append([run.corner.name, run.start, run.signal, "failed", *[""] * (len(headers) - 4)])
             continue
-        rows.append([run.corner.name, run.signal, f"{run.figures['settled_v']:.4f}",
+        rows.append([run.corner.name, run.start, run.signal, f"{run.figures['settled_v']:.4f}",
                      *(f"{run.figures[f'residual_{label}_mv']:+.2f}" for label in WINDOWS),
                      f"{run.figures['supply_1s_ua']:.3f}", f"{run.seconds:.0f}"])
     widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
@@ -203,6 +216,7 @@ def table(runs):
 def main():
     parser = argparse.ArgumentParser(description="Output residual after power-up")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="one corner (repeatable)")
+    parser.add_argument("--start", action="append", choices=tuple(STARTS), help="one start (repeatable)")
     parser.add_argument("--signal", action="append", choices=tuple(SIGNALS), help="one signal (repeatable)")
     arguments = parser.parse_args()
 
@@ -216,18 +230,19 @@ def main():
 
     state = netlist_commit(ROOT, ["netlist", "signoff/rubias.toml"])
     plan = [corner for corner in corners() if not arguments.corner or corner.name in arguments.corner]
+    starts = [start for start in STARTS if not arguments.start or start in arguments.start]
     signals = [signal for signal in SIGNALS if not arguments.signal or signal in arguments.signal]
-    runs = [Run(corner, signal, deck(corner, signal, options, includes, netlists))
-            for corner in plan for signal in signals]
+    runs = [Run(corner, start, signal, deck(corner, start, signal, options, includes, netlists))
+            for corner in plan for start in starts for signal in signals]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for run in pool.map(simulate, runs):
             status = run.failure or ", ".join(f"{name} = {value:.5g}" for name, value in run.figures.items())
-            print(f"{run.corner.name:12} {run.signal:6} {status}", flush=True)
+            print(f"{run.corner.name:12} {run.start:6} {run.signal:6} {status}", flush=True)
 
     seconds = time.monotonic() - started
     summary = (f"Netlists of commit {state}, schematic, [spice] options \"{options}\", "
                f"{seconds:.0f} s of wall time\n"
-               f"Residual: out minus the operating point's out, mean of the 10 ms before each time, "
+               f"Residual: out minus the operating point's out, mean of the 10 ms before each time after the start, "
                f"aim {AIM_MV:g} mV at 1 s without signal\n\n{table(runs)}\n")
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / "results.txt").write_text(summary)
