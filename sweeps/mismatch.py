@@ -45,6 +45,8 @@ RECORDS = (
     Record("ac",      "ss_1v6_0c",  "",        ("fh_khz", "fl_hz", "gain_db", "supply_ua"), (".3f", ".3g", ".3f", ".3f")),
     Record("ac",      "ff_2v0_70c", "",        ("fh_khz", "fl_hz", "gain_db", "supply_ua"), (".3f", ".3g", ".3f", ".3f")),
     Record("offset",  "tt_1v8_27c", "temp=27,70", ("vos_mv",),                       (".2f",)),
+    Record("swing",   "ss_1v6_0c",  "temp=0",  ("thd_pct", "shift_mv", "out_peak_mv", "restores"), (".3f", ".2f", ".1f", ".0f")),
+    Record("overload", "ss_1v6_0c", "temp=0",  ("recover_ms", "restores_up", "restores_down"), (".0f", ".0f", ".0f")),
 )
 
 
@@ -138,6 +140,10 @@ Each bench was run by ``signoff sim {CONFIG} BENCH --corner CORNER
 --samples {SAMPLES}``, and the ac bench at every temperature of the
 bandwidth_mismatch row. The offset bench ran at 70 C as well as at 27 C,
 because the pseudo-resistor's well leakage grows with temperature. The
+swing and overload benches ran at ss_1v6_0c and 0 C, where the output
+stage has the least headroom, so that the restore detector's thresholds
+are tried against the swing (no restore during the 2.5 mV sine) and
+against the output left after a 300 mV step. The
 figures were read from each sample's run.log. Signoff reported the
 netlists as follows. It names the cells that it simulated as schematics, and
 a cell with a layout that it does not name (rubias_bias) was simulated from
