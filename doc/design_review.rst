@@ -159,6 +159,83 @@ current netlists.
      - startup bench, and its 30 samples at ss_1v6_0c in
        ``make mismatch``
      - yes
+   * - RV6
+     - ``make run`` fails on a fresh clone, because nothing builds the
+       bias core's GDS that its bench simulates
+     - serious
+     - ``make run`` builds the layout first
+     - .ci/run calls ``make run`` on its clean checkout
+     - RUN_RV6
+   * - RV7
+     - the reset switch's p-well on out makes a diode from out to x
+       (0.26 pA at 0.2 V against the pseudo-resistor's 2 to 4 fA), so a
+       2 mV sine gives 2.4% THD and moves the output's mean by 34 mV
+     - serious
+     - the reset leaves the OTA for rubias_restore, whose T-switch keeps
+       every junction from x unbiased over the swing, and the sinks move to
+       gm/ID near 13 so that the output reaches 0.35 V
+     - rows input_range and signal_shift (swing bench)
+     - RUN_RV7
+   * - RV8
+     - after a 50 mV electrode step the output stays saturated for more
+       than 20 s at 27 C, because only the pseudo-resistor's femtoamperes
+       recharge Cin
+     - serious
+     - a window detector referenced to ref fires the restore when out
+       stays beyond the swing for a qualifying time timed from I_P
+     - row overload_recovery (overload bench), and its planted fault
+     - RUN_RV8
+   * - RV9
+     - nothing powers the channel down
+     - moderate
+     - pin en, buffered in the vdd domain, turns off every branch of the
+       bias core, and the restore holds x on out while it is low
+     - rows shutdown_current, wake_settling and wake_function, and the
+       planted fault of a branch that conducts in power-down
+     - RUN_RV9
+   * - MR1
+     - with out at 0.35 V the NMOS cascode has no voltage left, because
+       vbnc puts the folding nodes near 0.35 V and the sinks at gm/ID 9
+       need 0.22 to 0.25 V
+     - serious
+     - sinks near gm/ID 13, vbnc at the sinks' VDSAT plus 40 mV at
+       ss_1v6_0c, and a headroom record at out = 0.35 V
+     - input_range at ss_1v6_0c and 0 C, and ``make crossing``
+     - RUN_MR1
+   * - MR2
+     - a late timer on hvt leakage ends 0.5 to 0.9 s after power-up at
+       0 C, so benches that start at 0.4 s read the power-up walk
+     - serious
+     - every stage of the restore timed from I_P and done within 0.1 s, and
+       each new bench compared with its own quiet run, voided if the
+       restore has not finished by 0.35 s
+     - swing and overload benches at 0 C
+     - RUN_MR2
+   * - MR3
+     - rail-referenced thresholds miss the output that stalls near
+       ref + 0.3 V after the pseudo-resistor's fast phase
+     - serious
+     - thresholds referenced to ref, and a qualifying time from I_P between
+       a QRS peak and the overload row's 500 ms, with restores counted
+     - overload_recovery at every corner, and its planted fault
+     - RUN_MR3
+   * - MR4
+     - the start-up's kick fights the power-down clamps, or stays blind
+       after a short en-low pulse
+     - serious
+     - a series NMOS in the kick's source, and clamps on vref, n1, na, vbp
+       and vbpc released together with it
+     - shutdown_current, and wake_settling after 10 us and 10 ms en-low
+       pulses at every corner
+     - RUN_MR4
+   * - MR5
+     - in a T-switch the x-side device sees x - ref, so a leakage bench that
+       holds x and moves out is met trivially
+     - serious
+     - the restore's leakage row judges the conductance from x to every
+       node but out and the current from out into x, at gmin 1e-18
+     - restore_leakage once the restore is drawn (not drawn yet)
+     - no
    * - none
      - a reading that the offset row needs 30 samples at every corner
      - no fault
