@@ -9,7 +9,7 @@ vss   vss  0    0
 vcore vdd  vddc 0
 
 * ---------------------------------------------------------------- bias core
-xbias vddc vss vref tailc vbpc vbn vbnc rubias_bias
+xbias vddc vss vddc vref tailc vbpc vbn vbnc rubias_bias
 vtail tailc tail 0
 
 * ---------------------------------------------------------------- OTA and feedback network

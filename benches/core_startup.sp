@@ -10,8 +10,8 @@ Rubias bias core start-up after a supply ramp
 * zero-current state, which the start-up must leave in DC too.
 vramp  vdd  0 dc {vdd} pwl(0 0 10u {vdd})
 vdead  vdd_d 0 {vdd}
-xcore  vdd  0 vref tail vbpc vbn vbnc rubias_bias
-xdead  vdd_d 0 vref_d tail_d vbpc_d vbn_d vbnc_d rubias_bias
+xcore  vdd   0 vdd   vref   tail   vbpc   vbn   vbnc   rubias_bias
+xdead  vdd_d 0 vdd_d vref_d tail_d vbpc_d vbn_d vbnc_d rubias_bias
 
 .nodeset v(xdead.vbp)={vdd} v(vref_d)=0
 

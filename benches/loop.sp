@@ -18,7 +18,7 @@ rref   refs ref  100k
 * The channel is built from its blocks so that a 0 V probe can split the OTA
 * output from the feedback network. A series voltage source would misread
 * the loop, because the OTA output resistance is far above the load's.
-xbias  vdd  vss  vref tail vbpc vbn vbnc rubias_bias
+xbias  vdd  vss  vdd  vref tail vbpc vbn vbnc rubias_bias
 xota   vdd  vss  ref  x    ota  tail vbpc vbn vbnc rubias_ota
 vprobe ota  out  0
 xfb    vss  in   x    out  rubias_feedback

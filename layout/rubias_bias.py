@@ -59,14 +59,14 @@ ROW_GAP       = 0.6     # last track to the next row's tap strip
 WELL_GAP      = 1.0
 WELL_EDGE     = 0.4
 
-PORTS = ["vdd", "vss", "vref", "tail", "vbpc", "vbn", "vbnc"]
-BODY = {"n": "vss", "p": "vdd"}
+PORTS = ["vdd", "vss", "en", "vref", "tail", "vbpc", "vbn", "vbnc"]
+BODY = {"n": "vss", "p": "vdd", "s": "vdd"}
 
 
 @dataclass
 class Device:
     name: str
-    kind: str       # "n" nfet_01v8, "p" pfet_01v8_lvt
+    kind: str       # "n" nfet_01v8, "p" pfet_01v8_lvt, "s" pfet_01v8
     w: float        # finger width
     l: float
     nf: int
@@ -129,7 +129,8 @@ OTHERS = [
     ("mcb",    "n",  3.0,   10.0, 1,  "mc1",  "vref", "mc2"),
     ("mcc",    "n",  3.0,   10.0, 1,  "mc2",  "vref", "nb"),
     ("sen",    "n",  2.0,   1.0,  1,  "ns",   "vref", "vss"),
-    ("kik",    "n",  1.0,   1.0,  1,  "vbp",  "ns",   "vss"),
+    ("kik",    "n",  1.0,   1.0,  1,  "vbp",  "ns",   "nk"),
+    ("kon",    "n",  1.0,   1.0,  1,  "nk",   "pdb",  "vss"),
     ("mdn1",   "n",  2.227, 20.0, 2,  "vbn",  "vbn",  "nn1"),
     ("mdn2",   "n",  2.227, 20.0, 2,  "nn1",  "vbn",  "nn2"),
     ("mdn3",   "n",  2.227, 20.0, 2,  "nn2",  "vbn",  "vss"),
@@ -146,6 +147,20 @@ OTHERS = [
     ("d5",     "p",  1.0,   8.0,  1,  "ns",   "ns",   "nd4"),
     ("mdp",    "p",  1.0,   20.0, 1,  "vbpc", "vbpc", "vdd"),
     ("mtc",    "p",  42.0,  2.0,  6,  "tail", "vbpc", "ts"),
+
+    # power-down clamps and the en buffer, after every other device
+    ("cr",     "n",  0.42,  2.0,  1,  "vref", "pd",   "vss"),
+    ("cn",     "n",  0.42,  2.0,  1,  "n1",   "pd",   "vss"),
+    ("ca",     "n",  0.42,  2.0,  1,  "na",   "pd",   "vss"),
+    ("cbn",    "n",  0.42,  2.0,  1,  "vbn",  "pd",   "vss"),
+    ("cbc",    "n",  0.42,  2.0,  1,  "vbnc", "pd",   "vss"),
+    ("i1n",    "n",  0.42,  1.0,  1,  "pd",   "en",   "vss"),
+    ("i2n",    "n",  0.42,  1.0,  1,  "pdb",  "pd",   "vss"),
+    ("i1p",    "s",  0.42,  1.0,  1,  "pd",   "en",   "vdd"),
+    ("i2p",    "s",  0.42,  1.0,  1,  "pdb",  "pd",   "vdd"),
+    ("cp",     "s",  1.0,   1.0,  1,  "vbp",  "pdb",  "vdd"),
+    ("cs",     "s",  0.42,  1.0,  1,  "ns",   "pdb",  "vdd"),
+    ("cpc",    "s",  0.42,  1.0,  1,  "vbpc", "pdb",  "vdd"),
 ]
 
 
@@ -402,16 +417,22 @@ class Spines(dict):
             layout.label(MET2_LABEL, net, x, (low + high) / 2)
 
 
+def outline(boxes):
+    return (min(box[0] for box in boxes) - WELL_EDGE, min(box[1] for box in boxes) - WELL_EDGE,
+            max(box[2] for box in boxes) + WELL_EDGE, max(box[3] for box in boxes) + WELL_EDGE)
+
+
 def build():
     beta, stack, mirror = centroid(BETA), centroid(STACK), centroid(MIRROR)
     matched = group_rows(BETA, beta) + group_rows(STACK, stack) + group_rows(MIRROR, mirror)
     width = max(row_width(devices) for _, devices in matched)
     nmos = [row for row in matched if row[0] == "n"] + pack("n", other_devices("n"), width)
     pmos = [row for row in matched if row[0] == "p"] + pack("p", other_devices("p"), width)
+    plain = pack("s", other_devices("s"), width)
 
     # nets that leave their row or the core get a spine
     rows_of = {}
-    for index, (kind, devices) in enumerate(nmos + pmos):
+    for index, (kind, devices) in enumerate(nmos + pmos + plain):
         for net in row_tracks(kind, devices) + [BODY[kind]]:
             rows_of.setdefault(net, set()).add(index)
     shared = [net for net in rows_of if len(rows_of[net]) > 1 and net not in PORTS]
@@ -424,19 +445,15 @@ def build():
         top, _ = layout.row(kind, devices, x0, y, spines)
         y = top + TAP_GAP + TAP_HEIGHT
 
-    # one n-well and one LVTN region hold every PMOS row
+    # one n-well holds every PMOS row, and LVTN only the pfet_01v8_lvt rows
     y += WELL_GAP
-    well = []
-    for kind, devices in pmos:
+    boxes = {"p": [], "s": []}
+    for kind, devices in pmos + plain:
         top, box = layout.row(kind, devices, x0, y, spines)
-        well.append(box)
+        boxes[kind].append(box)
         y = top + TAP_GAP + TAP_HEIGHT
-    left = min(box[0] for box in well) - WELL_EDGE
-    right = max(box[2] for box in well) + WELL_EDGE
-    bottom = min(box[1] for box in well) - WELL_EDGE
-    top = max(box[3] for box in well) + WELL_EDGE
-    layout.rect(NWELL, left, bottom, right, top)
-    layout.rect(LVTN, left, bottom, right, top)
+    layout.rect(NWELL, *outline(boxes["p"] + boxes["s"]))
+    layout.rect(LVTN, *outline(boxes["p"]))
 
     spines.draw(layout)
     return layout.cell

@@ -98,7 +98,7 @@ iout   0    out  dc 0 ac 0
 cout   out  0    1e-30
 
 * ---------------------------------------------------------------- bias core and OTA
-xbias  vdd  0    vref tail vbpc vbn vbnc rubias_bias
+xbias  vdd  0    vdd  vref tail vbpc vbn vbnc rubias_bias
 xota   vdd  0    inp  inn  out  tail vbpc vbn vbnc rubias_ota
 
 * ---------------------------------------------------------------- DC-only output loop

@@ -4,7 +4,7 @@
 .subckt rubias vdd vss en in ref out
 
 * bias core
-xbias vdd vss vref tail vbpc vbn vbnc rubias_bias
+xbias vdd vss en vref tail vbpc vbn vbnc rubias_bias
 
 * amplifier, inverting input on the summing node x
 xota  vdd vss ref x out tail vbpc vbn vbnc rubias_ota

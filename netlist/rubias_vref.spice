@@ -8,7 +8,7 @@
 *   MR1 overdrive 0.24 to 0.31 V over 0 to 70 C
 * The percentage beside each device is its share of the tail current's
 * sigma over mean at tt (make mismatch-budget), the figure it was sized for.
-.subckt rubias_vref vdd vss vref vbp
+.subckt rubias_vref vdd vss pd pdb vref vbp
 
 * ---------------------------------------------------------------- PMOS mirror
 * One unit a branch, the same unit as the tail source and the bias branches.
@@ -73,5 +73,14 @@ xms_2  nb   n1   vss  vss  sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=3
 xmc    vref vref nc1  vss  sky130_fd_pr__nfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ near moderate inversion, top, 0.25%
 xmcb   nc1  vref nc2  vss  sky130_fd_pr__nfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ middle, 0.15%
 xmcc   nc2  vref nb   vss  sky130_fd_pr__nfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bottom, 0.12%
+
+* ---------------------------------------------------------------- power-down clamps
+* pd is high and pdb low while en is low. The clamps hold every branch at
+* the zero-current state, and are long so that their leakage leaves I_P
+* alone while en is high.
+xcr    vref pd   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, long against leakage
+xcn    n1   pd   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xcr
+xca    na   pd   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xcr
+xcp    vbp  pdb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard threshold against leakage, wider for the sixteen mirror gates
 
 .ends rubias_vref

@@ -42,6 +42,10 @@ TERMS = {
     "tail mirror":        ("xmt1", "xmtc"),
 }
 
+# Devices gated by the power-down lines carry no current while en is high,
+# so they have no share and get no sensitivity run.
+POWER_DOWN = ("pd", "pdb")
+
 MOS_LINE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)\s+([^$]*)")
 
 
@@ -76,7 +80,7 @@ def devices():
     for block in BLOCKS:
         for line in (NETLIST / f"{block}.spice").read_text().splitlines():
             match = MOS_LINE.match(line)
-            if match is None:
+            if match is None or match[3] in POWER_DOWN:
                 continue
             values = dict(re.findall(r"(\w+)=(\S+)", match[7]))
             if "m" in values:
@@ -165,7 +169,7 @@ def deck(netlists, process, seed=None):
     lines += ["",
               f".temp {TEMP:g}",
               f"vdd   vdd  0 {VDD:g}",
-              "xbias vdd  0 vref tail vbpc vbn vbnc rubias_bias",
+              "xbias vdd  0 vdd vref tail vbpc vbn vbnc rubias_bias",
               f"vtail tail 0 {V_TAIL:g}",
               "",
               "* The core also has a zero-current state, so it is started biased.",

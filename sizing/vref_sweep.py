@@ -50,7 +50,7 @@ def deck(process):
     lines += [f".include {NETLIST}",
               "",
               f"vdd  vdd 0 {VDD:g}",
-              "xref vdd 0 vref vbp rubias_vref",
+              "xref vdd 0 0 vdd vref vbp rubias_vref",
               "",
               "* The core also has a zero-current state, so it is started biased.",
               f".nodeset v(vbp)={VDD - 0.6:g} v(vref)=0.82",
