@@ -10,14 +10,13 @@ xm1  f1   inp  tail tail sky130_fd_pr__pfet_01v8_lvt w=134 l=3 ad=38.86 as=38.86
 xm2  f2   inn  tail tail sky130_fd_pr__pfet_01v8_lvt w=134 l=3 ad=38.86 as=38.86 pd=268.6 ps=268.6 $ matches xm1
 
 * ---------------------------------------------------------------- sinks
-* Three long devices in series hold the sinks' gm near half the pair's,
-* which keeps their flicker noise below the pair's.
-xm3a f1   vbn  n3a  vss  sky130_fd_pr__nfet_01v8 w=16.7 l=20 nf=15 ad=2.583 as=2.583 pd=22.45 ps=22.45 $ 1.5 uA, gm/ID 9, 1000 um2 for flicker
-xm3b n3a  vbn  n3b  vss  sky130_fd_pr__nfet_01v8 w=16.7 l=20 nf=15 ad=2.583 as=2.583 pd=22.45 ps=22.45 $ stack
-xm3c n3b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16.7 l=20 nf=15 ad=2.583 as=2.583 pd=22.45 ps=22.45 $ stack
-xm4a f2   vbn  n4a  vss  sky130_fd_pr__nfet_01v8 w=16.7 l=20 nf=15 ad=2.583 as=2.583 pd=22.45 ps=22.45 $ matches xm3a
-xm4b n4a  vbn  n4b  vss  sky130_fd_pr__nfet_01v8 w=16.7 l=20 nf=15 ad=2.583 as=2.583 pd=22.45 ps=22.45 $ stack
-xm4c n4b  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16.7 l=20 nf=15 ad=2.583 as=2.583 pd=22.45 ps=22.45 $ stack
+* Two longest-bin devices in series reach gm/ID 13 at 1000 um2. Their VDSAT
+* of about 0.15 V lets out fall to 0.35 V, while their flicker noise now
+* exceeds the pair's.
+xm3a f1   vbn  n3a  vss  sky130_fd_pr__nfet_01v8 w=25.05 l=20 nf=15 ad=3.874 as=3.874 pd=31.36 ps=31.36 $ 1.5 uA, gm/ID 13, 1000 um2 for flicker
+xm3b n3a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=25.05 l=20 nf=15 ad=3.874 as=3.874 pd=31.36 ps=31.36 $ stack
+xm4a f2   vbn  n4a  vss  sky130_fd_pr__nfet_01v8 w=25.05 l=20 nf=15 ad=3.874 as=3.874 pd=31.36 ps=31.36 $ matches xm3a
+xm4b n4a  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=25.05 l=20 nf=15 ad=3.874 as=3.874 pd=31.36 ps=31.36 $ stack
 
 * ---------------------------------------------------------------- NMOS cascodes
 xm5  mg   vbnc f1   vss  sky130_fd_pr__nfet_01v8 w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 21, long for output resistance

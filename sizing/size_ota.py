@@ -5,7 +5,8 @@
 """Prints the size of every device of rubias_ota and rubias_tailbias.
 
 Reads the tables that gmid.py swept (run it first). Sizes are set at tt and
-the same devices are then looked up at ss and ff.
+the same devices are then looked up at ss and ff. The vbnc diode is the
+exception: it is set at ss, where the output swing has the least headroom.
 """
 import math
 import sys
@@ -32,12 +33,15 @@ AREA_PAIR    = 400.0    # um2, least gate areas for flicker and offset
 AREA_SINK    = 1000.0
 AREA_LOAD    = 200.0
 
+GM_ID_SINK   = 13.0     # S/A
 GM_ID_CASC_N = 21.0     # S/A
 GM_ID_CASC_P = 16.0     # S/A
 VSD_TAIL     = 0.33     # V, tail source and load mirror, set through vbpc
-V_FOLD       = 0.35     # V, folding nodes, set through vbnc
+FOLD_MARGIN  = 0.04     # V, folding nodes above the sinks' VDSAT at ss, set through vbnc
 BODY_P       = 0.09     # V, body effect of the PMOS cascodes (well on vdd), from simulation
-BODY_N       = 0.03     # V, body effect of the NMOS cascodes
+BODY_N       = 0.04     # V, body effect of the NMOS cascodes at ss, folding nodes near 0.2 V, from simulation
+STACK_N      = 0.03     # V, VGS of the vbnc diode stack above its table value at ss, from simulation
+DIODE_STACK  = 2
 
 UNIT         = ("pfet_01v8_lvt", 8.0, 20.0)  # reference mirror unit: type, W, L (make mismatch-budget)
 MIN_WIDTH    = 0.42     # um
@@ -135,15 +139,21 @@ def size(tables):
     pair = Device("xm1 xm2", "pfet_01v8_lvt", TAIL / 2, math.ceil(AREA_PAIR / pair_length), pair_length,
                   "input pair, weak inversion at least area")
 
-    # Three longest devices in series cut the sinks' gm, the largest noise term
-    # after the pair. The replicas use the sinks' finger width, so that the
-    # narrow-width shift of the threshold does not skew the 7.5:1 ratio.
+    # The sinks set the low end of the output swing through their VDSAT, and
+    # their flicker noise through their area. Longest-bin devices in series
+    # give gm/ID 13 at the least area, so the stack count is the one nearest
+    # that. The finger width is rounded up to meet the area, which leaves
+    # gm/ID slightly above 13. The replicas use the sinks' finger width, so
+    # that the narrow-width shift of the threshold does not skew the 7.5:1 ratio.
     ratio = Fraction(SINK / BRANCH).limit_denominator(4)
-    sink_length, sink_stack = 20.0, 3
-    sink = Device("xm3 xm4", "nfet_01v8", SINK, snap(AREA_SINK / sink_length / sink_stack, 0.1), sink_length,
-                  f"sinks, {sink_stack} in series, {ratio.numerator} fingers", fingers=ratio.numerator,
-                  stack=sink_stack)
-    replica_width = snap(sink.width / ratio.numerator * ratio.denominator, 0.001)
+    sink_length = 20.0
+    density = curve_for(tt, "nfet_01v8", sink_length).at_gm_id(GM_ID_SINK)["id_w"]
+    sink_stack = max(1, round(math.sqrt(AREA_SINK * density / (SINK * sink_length))))
+    finger = snap(math.ceil(AREA_SINK / (sink_length * sink_stack * ratio.numerator) / GRID - 1e-6) * GRID)
+    sink = Device("xm3 xm4", "nfet_01v8", SINK, snap(finger * ratio.numerator), sink_length,
+                  f"sinks, gm/ID {GM_ID_SINK:g} at {AREA_SINK:g} um2, {sink_stack} in series, "
+                  f"{ratio.numerator} fingers of {finger:g} um", fingers=ratio.numerator, stack=sink_stack)
+    replica_width = snap(finger * ratio.denominator)
 
     casc_n_length = 10.0
     casc_n = Device("xm5 xm6", "nfet_01v8", FOLD,
@@ -174,18 +184,24 @@ def size(tables):
                         length_for_vgs(tt, "pfet_01v8_lvt", 1.0, BRANCH, target_vbpc),
                         f"vbpc diode, VSG {target_vbpc:.3f} V")
 
-    target_vbnc = casc_n.point(tables, "tt")["vgs"] + BODY_N + V_FOLD
+    # The folding nodes sit at the sinks' VDSAT, taken as 2/(gm/ID), plus a
+    # margin, so that out can fall to 0.35 V with both the sinks and the
+    # cascodes saturated at ss_1v6_0c.
+    fold = 2 / GM_ID_SINK + FOLD_MARGIN
+    target_vbnc = casc_n.point(tables, "ss")["vgs"] + BODY_N + fold
     diode_length = 20.0
-    diode_width = width_for_vgs(tt, "nfet_01v8", diode_length, BRANCH, target_vbnc)
-    # Below the least width the diode becomes a series stack of wider devices.
-    stack = max(1, math.ceil(MIN_WIDTH / diode_width))
-    vbnc_diode = Device("xmdnc1..3", "nfet_01v8", BRANCH, snap(diode_width * stack, 0.05), diode_length,
-                        f"vbnc diode, VGS {target_vbnc:.3f} V, {stack} in series", stack=stack)
+    diode_width = width_for_vgs(tables["ss"], "nfet_01v8", diode_length, BRANCH, target_vbnc - STACK_N)
+    # A stack of wider devices tracks the cascodes over the corners better
+    # than one narrow device, whose threshold carries the narrow-width shift.
+    stack = max(DIODE_STACK, math.ceil(MIN_WIDTH / diode_width))
+    vbnc_diode = Device(f"xmdnc1..{stack}", "nfet_01v8", BRANCH, snap(diode_width * stack, 0.05), diode_length,
+                        f"vbnc diode, VGS {target_vbnc:.3f} V at ss, folding nodes at {fold:.3f} V"
+                        + (f", {stack} in series" if stack > 1 else ""), stack=stack)
 
-    vbn_diode = Device("xmdn1..3", "nfet_01v8", BRANCH, replica_width, sink.length,
+    vbn_diode = Device("xmdn1..2", "nfet_01v8", BRANCH, replica_width, sink.length,
                        f"vbn diode, sink replica, {ratio.denominator} fingers", fingers=ratio.denominator,
                        stack=sink.stack)
-    vbpc_sink = Device("xmsp1..3", "nfet_01v8", BRANCH, replica_width, sink.length,
+    vbpc_sink = Device("xmsp1..2", "nfet_01v8", BRANCH, replica_width, sink.length,
                        f"vbpc branch sink, sink replica, {ratio.denominator} fingers", fingers=ratio.denominator,
                        stack=sink.stack)
 
@@ -219,7 +235,7 @@ def report(tables, devices):
         points = {process: device.point(tables, process) for process in CORNERS}
         gm_id = " / ".join(f"{points[process]['gm_id']:4.1f}" for process in CORNERS)
         vgs = " / ".join(f"{points[process]['vgs']:4.2f}" for process in CORNERS)
-        lines.append(f"{device.name:12} {device.device:14} {device.current * 1e6:5.2f} {device.width:7.3g} "
+        lines.append(f"{device.name:12} {device.device:14} {device.current * 1e6:5.2f} {device.width:7.4g} "
                      f"{device.length:5.1f} {device.fingers:3d} {device.stack:3d} {device.copies:3d} {device.area:7.1f}  "
                      f"{gm_id:>16}  {vgs:>16}  {points['tt']['vdsat']:5.3f} {points['tt']['gain']:6.0f}  "
                      f"{device.reason}")
