@@ -26,7 +26,7 @@ LOOP_GAIN       = 1000        # DC loop that holds the OTA output at the referen
 LOOP_CAP_F      = 1e12        # so that the loop is open from far below 1 Hz
 
 PAIR     = ("xm1", "xm2")
-SINKS    = (("xm3a", "xm3b", "xm3c"), ("xm4a", "xm4b", "xm4c"))
+SINKS    = (("xm3a", "xm3b"), ("xm4a", "xm4b"))
 LOADS    = ("xm7", "xm8")
 CASCODES = ("xm5", "xm6", "xm9", "xm10")
 SWITCH   = "xrs"
