@@ -119,7 +119,7 @@ MIRROR = Group("p", w=8.0, l=20.0, rows=4, units=[
 
 # ---------------------------------------------------------------- other devices
 # Total width, split into nf fingers that share diffusion. Finger widths
-# snap to the 5 nm grid, so mdn and msp draw 2 x 1.115 um for 2.227 um.
+# snap to the 5 nm grid.
 OTHERS = [
     # device   kind  w      l     nf  drain   gate    source
     ("mr1",    "n",  3.0,   19.0, 1,  "nr",   "vref", "nr1"),
@@ -131,15 +131,12 @@ OTHERS = [
     ("sen",    "n",  2.0,   1.0,  1,  "ns",   "vref", "vss"),
     ("kik",    "n",  1.0,   1.0,  1,  "vbp",  "ns",   "nk"),
     ("kon",    "n",  1.0,   1.0,  1,  "nk",   "pdb",  "vss"),
-    ("mdn1",   "n",  2.227, 20.0, 2,  "vbn",  "vbn",  "nn1"),
-    ("mdn2",   "n",  2.227, 20.0, 2,  "nn1",  "vbn",  "nn2"),
-    ("mdn3",   "n",  2.227, 20.0, 2,  "nn2",  "vbn",  "vss"),
-    ("msp1",   "n",  2.227, 20.0, 2,  "vbpc", "vbn",  "ns1"),
-    ("msp2",   "n",  2.227, 20.0, 2,  "ns1",  "vbn",  "ns2"),
-    ("msp3",   "n",  2.227, 20.0, 2,  "ns2",  "vbn",  "vss"),
-    ("mdnc1",  "n",  0.65,  20.0, 1,  "vbnc", "vbnc", "nc1"),
-    ("mdnc2",  "n",  0.65,  20.0, 1,  "nc1",  "vbnc", "nc2"),
-    ("mdnc3",  "n",  0.65,  20.0, 1,  "nc2",  "vbnc", "vss"),
+    ("mdn1",   "n",  3.34,  20.0, 2,  "vbn",  "vbn",  "nn1"),
+    ("mdn2",   "n",  3.34,  20.0, 2,  "nn1",  "vbn",  "vss"),
+    ("msp1",   "n",  3.34,  20.0, 2,  "vbpc", "vbn",  "ns1"),
+    ("msp2",   "n",  3.34,  20.0, 2,  "ns1",  "vbn",  "vss"),
+    ("mdnc1",  "n",  1.15,  20.0, 1,  "vbnc", "vbnc", "nc1"),
+    ("mdnc2",  "n",  1.15,  20.0, 1,  "nc1",  "vbnc", "vss"),
     ("d1",     "p",  1.0,   8.0,  1,  "nd1",  "nd1",  "vdd"),
     ("d2",     "p",  1.0,   8.0,  1,  "nd2",  "nd2",  "nd1"),
     ("d3",     "p",  1.0,   8.0,  1,  "nd3",  "nd3",  "nd2"),
