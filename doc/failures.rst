@@ -300,3 +300,37 @@ that the command printed the fault's text without the fault, and the faults
 check failed. The check now prints "model gain lies outside" only when the
 gain misses, and a missing figure prints neither. Tests in
 tests/test_model.py hold both cases.
+
+1.14 Short en-low pulse left the reference dead
+-----------------------------------------------
+
+The first power-down opened only the kick's source. After a 10 us en-low
+pulse the diode chain could not recharge ns in time, so the sense device
+held the kick off while vref sat at the zero-current state: 380 us after en
+rose vref was 0.073 V at ss_1v6_0c and 0.766 V at tt (scratch deck,
+schematic core). A pfet_01v8 (xcs) now holds ns at vdd while en is low. The
+chain still carries nothing then, and the kick fires as soon as en rises.
+``signoff sim signoff/rubias_bias.toml wake`` gives 35.2 to 40.0 us of
+settling after the pulse at the three corners (extracted core).
+
+1.15 Output stage re-biased for the swing
+-----------------------------------------
+
+Three failures were met while the sinks moved to gm/ID 13 and the folding
+nodes were lowered, all on the schematic.
+
+- A high-gain servo from out to inn, used to hold out at 0.35 V for the
+  headroom figures, converged at tt and ff to a second state with the pair
+  fully steered, the cascode conducting backwards and inn at -0.1 to
+  -0.4 V. out is now held by a source and inn is driven from that source's
+  current, limited to +-20 mV.
+- Placing the folding nodes at the simulated stack VDSAT (0.134 V at ss)
+  plus 40 mV left the sinks 36 mV of margin and the OTA 79 dB of gain. They
+  are placed at 2/(gm/ID) plus 40 mV, 0.192 V at ss_1v6_0c, which gives
+  59 mV and 83 dB.
+- One W = 0.6 um vbnc diode met the folding node at ss but left the sinks
+  43 mV of margin and 81.4 dB at ff_2v0_70c. Two W = 1.15 um devices in
+  series track the sinks better, with 56 mV and 83.2 dB there. The gm/ID
+  tables put vbnc 35 to 40 mV below the simulation (narrow width and stack
+  effects), so sizing/size_ota.py carries two correction constants measured
+  in simulation.
