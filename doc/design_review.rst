@@ -165,7 +165,7 @@ current netlists.
      - serious
      - ``make run`` builds the layout first
      - .ci/run calls ``make run`` on its clean checkout
-     - RUN_RV6
+     - yes
    * - RV7
      - the reset switch's p-well on out makes a diode from out to x
        (0.26 pA at 0.2 V against the pseudo-resistor's 2 to 4 fA), so a
@@ -175,7 +175,7 @@ current netlists.
        every junction from x unbiased over the swing, and the sinks move to
        gm/ID near 13 so that the output reaches 0.35 V
      - rows input_range and signal_shift (swing bench)
-     - RUN_RV7
+     - no, the restore is not in the channel yet
    * - RV8
      - after a 50 mV electrode step the output stays saturated for more
        than 20 s at 27 C, because only the pseudo-resistor's femtoamperes
@@ -184,7 +184,7 @@ current netlists.
      - a window detector referenced to ref fires the restore when out
        stays beyond the swing for a qualifying time timed from I_P
      - row overload_recovery (overload bench), and its planted fault
-     - RUN_RV8
+     - no, as RV7
    * - RV9
      - nothing powers the channel down
      - moderate
@@ -192,7 +192,7 @@ current netlists.
        bias core, and the restore holds x on out while it is low
      - rows shutdown_current, wake_settling and wake_function, and the
        planted fault of a branch that conducts in power-down
-     - RUN_RV9
+     - yes
    * - MR1
      - with out at 0.35 V the NMOS cascode has no voltage left, because
        vbnc puts the folding nodes near 0.35 V and the sinks at gm/ID 9
@@ -201,7 +201,7 @@ current netlists.
      - sinks near gm/ID 13, vbnc at the sinks' VDSAT plus 40 mV at
        ss_1v6_0c, and a headroom record at out = 0.35 V
      - input_range at ss_1v6_0c and 0 C, and ``make crossing``
-     - RUN_MR1
+     - yes
    * - MR2
      - a late timer on hvt leakage ends 0.5 to 0.9 s after power-up at
        0 C, so benches that start at 0.4 s read the power-up walk
@@ -210,7 +210,7 @@ current netlists.
        each new bench compared with its own quiet run, voided if the
        restore has not finished by 0.35 s
      - swing and overload benches at 0 C
-     - RUN_MR2
+     - no, as RV7
    * - MR3
      - rail-referenced thresholds miss the output that stalls near
        ref + 0.3 V after the pseudo-resistor's fast phase
@@ -218,7 +218,7 @@ current netlists.
      - thresholds referenced to ref, and a qualifying time from I_P between
        a QRS peak and the overload row's 500 ms, with restores counted
      - overload_recovery at every corner, and its planted fault
-     - RUN_MR3
+     - no, as RV7
    * - MR4
      - the start-up's kick fights the power-down clamps, or stays blind
        after a short en-low pulse
@@ -227,7 +227,7 @@ current netlists.
        and vbpc released together with it
      - shutdown_current, and wake_settling after 10 us and 10 ms en-low
        pulses at every corner
-     - RUN_MR4
+     - yes
    * - MR5
      - in a T-switch the x-side device sees x - ref, so a leakage bench that
        holds x and moves out is met trivially
