@@ -34,6 +34,7 @@ pin    direction  function
 =====  =========  ==============================================================
 vdd    supply     1.6 to 2.0 V
 vss    supply     ground, substrate
+en     input      1.8 V logic, high to record, low to power down, never floating
 in     input      electrode, AC coupled through Cin
 ref    input      reference level, 0.6 V, sets the output's rest level
 out    output     amplified signal, to drive up to 1 pF
@@ -296,6 +297,29 @@ power-up, charging Cin moves the electrode node, which relaxes through the
 electrode's 47 ms time constant and appears 100 times larger at out, so the
 residual at ss_1v6_0c is 33.9 mV.
 
+7.1 Power-down and wake
+-----------------------
+
+With en low every branch of the bias core is off, and so is the OTA. out
+is undefined in power-down, and the power-up reset runs again only from
+the supply ramp, not from en. The figures below come from the shutdown and
+wake benches at tt_1v8_27c (``signoff sim signoff/rubias.toml``, extracted
+core, commit 470ca47), and their rows met at every corner in a whole
+``signoff run`` on the same netlists.
+
+=======================================================  =========
+figure                                                   value
+=======================================================  =========
+supply current with en low                               15.6 pA
+current into ref with en low                             2.6 pA
+vref within 1% after en rises, worst of three wakes      30.2 us
+100 Hz gain 30 to 50 ms after the last en rise           39.97 dB
+=======================================================  =========
+
+Input range, THD against amplitude and overload recovery are not given
+here yet. The channel still carries the reset whose p-well clamps the
+output above x, so these figures are open.
+
 8 Model
 =======
 
@@ -423,7 +447,7 @@ the channel's MIM capacitors are listed below.
 ==================================  =============  ===========================
 item                                area           source
 ==================================  =============  ===========================
-rubias_bias, drawn                  16 985 um2     signoff's area figure, R2
+rubias_bias, drawn                  18 524 um2     signoff run, 470ca47
 Cin, 100 plates of 10 x 10 um       10 000 um2     netlist
 Cf, 1 plate of 10 x 10 um           100 um2        netlist
 CL, 4 plates of 24.35 x 24.35 um    2 372 um2      netlist

@@ -334,3 +334,32 @@ nodes were lowered, all on the schematic.
   tables put vbnc 35 to 40 mV below the simulation (narrow width and stack
   effects), so sizing/size_ota.py carries two correction constants measured
   in simulation.
+
+1.16 Restore block not yet in the channel
+-----------------------------------------
+
+netlist/rubias_restore.spice holds a T-switch (two nfet_01v8 in a p-well
+on mid, with mid tied to ref when idle), a hold timer and a done timer fed
+from vbpc, a tracking release, and a window detector on x. The detector
+watches x rather than out, because x leaves ref by more than microvolts
+only when the loop is broken, so a subthreshold offset of n*UT*ln(10) on
+each side separates overload from any signal. Three attempts were run with
+a power-up deck (schematic, 0.4 s, no signal), and none holds at every
+corner, so the channel still carries the reset inside rubias_ota.
+
+- Done timer from four 10:1 mirrors of narrow units into wide diodes: done
+  came 3.2 ms after power-up at tt instead of about 50 ms, and the
+  electrode's relaxation froze 22 to 26 mV onto Cf. With a fifth stage and
+  a longer output unit, done came at 137 ms at tt, 14 ms at ff_2v0_70c and
+  not within 0.4 s at ss_1v6_0c. The narrow and wide units do not divide
+  by ten in weak inversion, and the error compounds over the stages. Equal
+  units in parallel are the next step.
+- Wider switches (W = 0.84 um) left out 175 mV low at ff_2v0_70c 100 ms
+  after power-up. The cause was not the channel charge. The tracking diode
+  dumps the 2 pF gate node into out within 20 us at ff, faster than the
+  OTA can sink while the switches are still half on. A long enable device
+  (L = 15 um) and a weaker diode (W/L 0.21) gave +4.7 mV at ff_2v0_70c and
+  -1.7 mV at tt 100 ms after power-up.
+- At ss_1v6_0c the same netlist's operating point lands with out at
+  0.07 V, and done never fires, so the block would break rows that the
+  channel meets today.

@@ -46,13 +46,13 @@ subcircuit in netlist/.
 
 | block | subcircuit | ports |
 |---|---|---|
-| VTH0 reference | rubias_vref | vdd vss vref vbp |
-| start-up | rubias_startup | vdd vss vref vbp |
+| VTH0 reference | rubias_vref | vdd vss pd pdb vref vbp |
+| start-up | rubias_startup | vdd vss pdb vref vbp |
 | tail-bias generator | rubias_tailbias | vdd vss vbp tail vbpc vbn vbnc |
-| bias core | rubias_bias | vdd vss vref tail vbpc vbn vbnc |
+| bias core | rubias_bias | vdd vss en vref tail vbpc vbn vbnc |
 | OTA | rubias_ota | vdd vss inp inn out tail vbpc vbn vbnc |
 | feedback network | rubias_feedback | vss in inn out |
-| channel | rubias | vdd vss in ref out |
+| channel | rubias | vdd vss en in ref out |
 
 ### 1.1 Bias core and matching
 
@@ -79,12 +79,34 @@ rubias_bias is drawn by layout/rubias_bias.py, a gdstk script that
 `make layout` runs into build/gds/rubias_bias.gds. M1, the eight units of M2
 and the two of MS share one common-centroid row, MA and the twenty units of
 MB another, and the sixteen PMOS units form one common-centroid array of four
-rows. Every row ends in shorted dummies. The core measures 16 985 um2
-(0.017 mm2). Every bench of the channel simulates its extracted netlist,
+rows. Every row ends in shorted dummies. The core measures 18 524 um2
+(0.019 mm2) with its power-down devices (`signoff run
+signoff/rubias_bias.toml`). Every bench of the channel simulates its extracted netlist,
 with 1.65 pF of wiring capacitance, while the OTA and the feedback network
 stay schematic with estimated wire loads.
 
-### 1.2 Pseudo-resistor and power-up
+### 1.2 Power-down
+
+en is a 1.8 V logic input from the chip, high for recording and low for
+power-down, and must never float. It drives only an inverter of pfet_01v8
+and nfet_01v8 inside the bias core, whose pfet stays off with its gate at
+1.8 V and vdd at 2.0 V. With en low, the start-up's kick opens through a
+series NMOS, ns is preset to vdd, vref, n1 and na are clamped to vss, vbp
+and vbpc to vdd, and vbn and vbnc to vss, so every branch of the channel is
+off. out is undefined while en is low. When en rises the clamps and the
+kick release together and the reference starts as at power-up. The figures
+below are from `signoff sim signoff/rubias.toml` with the extracted core.
+
+| mode | figure | tt_1v8_27c |
+|---|---|---|
+| en low | supply current (shutdown bench) | 15.6 pA |
+| en rising | vref within 1%, worst of three wakes (wake bench) | 30.2 us |
+| en rising | 100 Hz gain 30 to 50 ms after the last rise (wake bench) | 39.97 dB |
+
+The shutdown and wake rows met their limits at every corner in a whole
+`signoff run signoff/rubias.toml` on the netlists of commit 470ca47.
+
+### 1.3 Pseudo-resistor and power-up
 
 The pseudo-resistor is one back-to-back pair of minimum pfet_01v8 devices
 whose shared n-well sits on their common source. The lower corner f_L runs
