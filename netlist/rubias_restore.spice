@@ -73,10 +73,11 @@ xh4p  holdg  holdd  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0
 xh4n  holdg  holdd  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as xh4p
 
 * ---------------------------------------------------------------- done timer
-* Four 10:1 mirrors take I_P down to tens of picoamperes, which charge
-* 1 pF past the inverter some 50 ms after hold ends. Hold resets it. The
-* narrow units copy more than a tenth in weak inversion, so the figure
-* comes from simulation, not from the ratio.
+* Four 10:1 mirrors take I_P down to tens of picoamperes into 1 pF, and
+* hold resets it. The narrow units do not divide by ten in weak inversion,
+* so done came 137 ms after power-up at tt, 14 ms at ff_2v0_70c and not
+* within 0.4 s at ss_1v6_0c (schematic power-up deck). That spread is why
+* the block is not yet instantiated in rubias.
 xla1  la1    vbpc   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ five in series, 0.08 of I_P
 xla2  la2    vbpc   la1   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
 xla3  la3    vbpc   la2   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
@@ -102,7 +103,8 @@ xd2n  done   done_n vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0
 * ---------------------------------------------------------------- window detector
 * inn stays within microvolts of ref while the loop is closed and leaves it
 * by hundreds of millivolts only when the OTA saturates, so a window of
-* about n*UT*ln(10), 80 mV, on each side tells overload from any signal.
+* n*UT*ln(10) on each side (80 mV by hand at 27 C, not yet simulated)
+* tells overload from any signal.
 * Each side is a pair of one unit against ten, whose offset sets the edge.
 * The pairs' n-wells sit on their own tails, as the OTA's input pair does.
 xwl1  wlt1   vbpc   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three in series, about 28 nA
