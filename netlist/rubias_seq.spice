@@ -1,0 +1,32 @@
+* ============================================================================
+* rubias_seq.spice - simulation view of the restore sequencer
+* ============================================================================
+.subckt rubias_seq vdd vss rstn clk over hold track run
+
+* ---------------------------------------------------------------- input bridges
+* One threshold with no band between in_low and in_high: an unknown level on
+* clk would reach the logic as two rising edges (0 to x, then x to 1).
+ain   [%vd(clk vss) %vd(rstn vss) %vd(over vss)] [clk_d rstn_d over_d] seq_in
+.model seq_in adc_bridge(in_low=0.8 in_high=0.8)
+
+* ---------------------------------------------------------------- logic
+* The Verilator model of rtl/rubias_seq_cosim.v takes one vector each way,
+* most significant bit first. Icarus's d_cosim runs only one analysis in an
+* ngspice session, which an operating point followed by ac already breaks.
+aseq  [clk_d rstn_d over_d] [hold_d track_d run_d] seq_logic
+.model seq_logic d_cosim simulation="$ROOT/build/rubias_seq_cosim.so"
+
+* ---------------------------------------------------------------- output bridges
+* An unknown output sits at mid-rail, so a bench that expects a level sees it.
+aout  [hold_d track_d run_d] [%vd(hold vss) %vd(track vss) %vd(run vss)] seq_out
+.model seq_out dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=1u t_fall=1u)
+
+* ---------------------------------------------------------------- pin loads
+* The bridges load nothing, so the synthesised logic's input pins stand
+* here: `make seq` maps the module to 11 sky130_fd_sc_hd__dfrtp_1 and 2
+* dfstp_1, whose clock pins take 1.79 fF each and whose reset and set pins
+* 3.6 and 3.4 fF (tt_025C_1v80 library), before any buffering.
+cclk  clk    vss  23f
+crstn rstn   vss  46f
+
+.ends rubias_seq
