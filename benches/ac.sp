@@ -3,6 +3,7 @@ Rubias channel gain and upper bandwidth
 * ac.sp - channel gain at 100 Hz and upper -3 dB point
 * ============================================================================
 .include $ROOT/netlist/rubias.spice
+.include $ROOT/netlist/rubias_seq.spice
 
 * ---------------------------------------------------------------- supply and reference
 vdd     vdd    0  {vdd}
@@ -28,10 +29,16 @@ echo "out_v = $&out_v"
 let vtail_v = v(xdut.tail)
 echo "vtail_v = $&vtail_v"
 
-* A dead bias draws almost nothing and still gives a clean response, so the
-* run is voided below a third of the budgeted supply current.
-if supply_ua < 1.5
-  echo "Error: supply current $&supply_ua uA, the bias has not started"
+let hold_v = v(xdut.hold)
+let track_v = v(xdut.track)
+echo "hold_v = $&hold_v"
+echo "track_v = $&track_v"
+
+* A dead bias draws almost nothing and still gives a clean response, and a
+* sequencer left in hold or track shorts Cf, so either voids the run.
+let valid = (supply_ua gt 1.5) * (hold_v lt 0.9) * (track_v lt 0.9)
+if valid = 0
+  echo "Error: supply current $&supply_ua uA, hold $&hold_v V, track $&track_v V at the operating point"
 else
 * The sweep starts far below the lower corner, which falls below 1 mHz at
 * 0 C once gmin no longer shunts the pseudo-resistor.

@@ -2,6 +2,7 @@ Rubias bias core power-up into the channel
 * ============================================================================
 * bias.sp - bias core power-up and tail current
 * ============================================================================
+.include $ROOT/netlist/rubias_seq.spice
 
 * ---------------------------------------------------------------- supply
 vdd   vdd  0    pwl(0 0 10u {vdd})
@@ -12,9 +13,11 @@ vcore vdd  vddc 0
 xbias vddc vss vddc vref tailc vbpc vbn vbnc rubias_bias
 vtail tailc tail 0
 
-* ---------------------------------------------------------------- OTA and feedback network
+* ---------------------------------------------------------------- OTA, feedback network and restore
 xota  vdd vss ref x out tail vbpc vbn vbnc rubias_ota
 xfb   vss in x out rubias_feedback
+xrst  vdd vss vdd ref x out vref vbpc vbn hold track run rstn clk over rubias_restore
+xseq  vdd vss rstn clk over hold track run rubias_seq
 cload out vss 1p
 
 * ---------------------------------------------------------------- reference input and electrode

@@ -3,6 +3,7 @@ Rubias channel transient from power-up
 * channel.sp - 100 Hz transient gain and supply power
 * ============================================================================
 .include $ROOT/netlist/rubias.spice
+.include $ROOT/netlist/rubias_seq.spice
 
 * ---------------------------------------------------------------- supply and reference
 vdd     vdd    0  pwl(0 0 10u {vdd})

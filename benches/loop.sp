@@ -2,6 +2,7 @@ Rubias loop gain by current injection at the OTA output
 * ============================================================================
 * loop.sp - loop gain and phase margin of the closed channel
 * ============================================================================
+.include $ROOT/netlist/rubias_seq.spice
 
 * ---------------------------------------------------------------- supply
 vdd    vdd  0    {vdd}
@@ -22,11 +23,23 @@ xbias  vdd  vss  vdd  vref tail vbpc vbn vbnc rubias_bias
 xota   vdd  vss  ref  x    ota  tail vbpc vbn vbnc rubias_ota
 vprobe ota  out  0
 xfb    vss  in   x    out  rubias_feedback
+xrst   vdd  vss  vdd  ref  x    out  vref vbpc vbn hold track run rstn clk over rubias_restore
+xseq   vdd  vss  rstn clk  over hold track run  rubias_seq
 cload  out  vss  1p
 iinj   0    out  dc 0 ac 1
 
 .control
 op
+let hold_v = v(hold)
+let track_v = v(track)
+echo "hold_v = $&hold_v"
+echo "track_v = $&track_v"
+
+* A sequencer left in hold or track shorts Cf, so the run is voided.
+let valid = (hold_v lt 0.9) * (track_v lt 0.9)
+if valid = 0
+  echo "Error: hold $&hold_v V, track $&track_v V at the operating point"
+else
 
 ac dec 40 1 10meg
 
@@ -43,6 +56,7 @@ let fc_khz = fc / 1e3
 echo "pm_deg = $&pm_deg"
 echo "fc_khz = $&fc_khz"
 echo "loop_100hz_db = $&loop_100hz_db"
+end
 .endc
 
 .end

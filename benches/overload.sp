@@ -1,10 +1,12 @@
-Rubias channel recovery from a 300 mV electrode step
+Rubias channel recovery from electrode steps of 300 mV and 50 mV
 * ============================================================================
-* overload.sp - recovery after a 300 mV electrode step of either sign
+* overload.sp - recovery after electrode steps of either sign
 * ============================================================================
 .include $ROOT/netlist/rubias.spice
+.include $ROOT/netlist/rubias_seq.spice
 
 .param step = 0.3
+.param small = 0.05
 
 * ---------------------------------------------------------------- supply, enable and reference
 vdd     vdd    0  pwl(0 0 10u {vdd})
@@ -13,8 +15,11 @@ ren     ensrc  en 1k
 vref    refsrc 0  0.6
 rref    refsrc ref 100k
 
-* ---------------------------------------------------------------- electrode, up at 0.4 s and back at 1.4 s
-vsig    sig    0  pwl(0 0 0.4 0 0.40001 {step} 1.4 {step} 1.40001 0)
+* ---------------------------------------------------------------- electrode
+* 300 mV up at 0.4 s and back at 1.0 s, then 50 mV up at 1.6 s and back at
+* 2.2 s. A 50 mV step saturates the output while moving x by only 42 mV.
+vsig    sig    0  pwl(0 0 0.4 0 0.40001 {step} 1.0 {step} 1.00001 0
++                 1.6 0 1.60001 {small} 2.2 {small} 2.20001 0)
 relec   sig    in 1meg noisy=0
 celec   sig    in 47n
 
@@ -23,68 +28,95 @@ xdut    vdd 0 en in ref out rubias
 cload   out    0  1p
 
 .control
-save v(out) v(vdd) v(xdut.xrst.done) v(xdut.xrst.hold)
+save v(out) v(vdd) v(xdut.hold) v(xdut.track) i(vref)
 let band = 0.02
+let starts = vector(5)
+let starts[0] = 0.4
+let starts[1] = 1.0
+let starts[2] = 1.6
+let starts[3] = 2.2
+let starts[4] = 2.8
 
-* ---------------------------------------------------------------- with the steps
-tran 1m 2.4 0 50u
-meas tran done_v find v(xdut.xrst.done) at=0.35
-meas tran vdd_v find v(vdd) at=0.35
+* ---------------------------------------------------------------- transient
+* One run. The rest level is the output's mean over the 0.1 s before the
+* first step, on a channel that the sequencer has left idle by 0.35 s, so
+* any drift of the rest level after it counts against the recovery. Each
+* step's window is 0.6 s, so an output still out of the band at the end of
+* its window reads 600 ms, beyond the 500 ms row.
+tran 1m 2.8 0 50u
+meas tran hold_v find v(xdut.hold) at=0.35
+meas tran track_v find v(xdut.track) at=0.35
+meas tran rest avg v(out) from=0.3 to=0.4
 
 * Restores are counted on the simulator's own time points, because a hold
-* pulse can be shorter than the 1 ms grid used for the comparison below.
+* pulse can be shorter than the 1 ms output grid.
 let points = length(time)
-let high = v(xdut.xrst.hold) gt (vdd_v / 2)
+let high = v(xdut.hold) gt 0.9
 let rising = (high[1,points - 1] - high[0,points - 2]) gt 0.5
 let after = time[1,points - 1]
-let first = (after ge 0.4) * (after lt 1.4)
-let second = after ge 1.4
-let count_up = mean(rising * first) * (points - 1)
-let count_down = mean(rising * second) * (points - 1)
-linearize v(out)
-let out_step = v(out)
-
-* ---------------------------------------------------------------- without them
-alterparam step = 0
-reset
-tran 1m 2.4 0 50u
-meas tran done_quiet_v find v(xdut.xrst.done) at=0.35
-linearize v(out)
-
-* ---------------------------------------------------------------- recovery
-* Each window ends at the next step. A window whose output is still out of
-* the band at its end reads its whole length.
-let error = abs(tran2.out_step - v(out))
-let recover_up_ms = 0
-let recover_down_ms = 0
-let index = 0
-let points = length(time)
-while index lt points
-  if error[index] gt band
-    if (time[index] ge 0.4) and (time[index] lt 1.4)
-      let recover_up_ms = (time[index] - 0.4) * 1000 + 1
-    end
-    if time[index] ge 1.4
-      let recover_down_ms = (time[index] - 1.4) * 1000 + 1
-    end
-  end
-  let index = index + 1
+let restores = vector(4)
+let window = 0
+while window lt 4
+  let inside = (after ge starts[window]) * (after lt starts[window + 1])
+  let restores[window] = mean(rising * inside) * (points - 1)
+  let window = window + 1
 end
-let recover_ms = recover_up_ms
-if recover_down_ms gt recover_up_ms
-  let recover_ms = recover_down_ms
+
+* Recovery: the last time point of each window at which the output is out
+* of the band around the rest level.
+let outside = abs(v(out) - rest) gt band
+let recover = vector(4)
+let window = 0
+while window lt 4
+  let inside = (time ge starts[window]) * (time lt starts[window + 1])
+  let last_out = vecmax(time * outside * inside)
+  if last_out gt 0
+    let recover[window] = (last_out - starts[window]) * 1000
+  end
+  let window = window + 1
+end
+let recover_ms = vecmax(recover)
+
+* Current drawn from ref, averaged over each 10 ms from the first step on,
+* with out saturated either way in turn.
+let iref_na = 0
+let from = 0.4
+while from lt 2.79
+  let to = from + 10m
+  meas tran ref_a avg i(vref) from=$&from to=$&to
+  let draw_na = abs(ref_a) * 1e9
+  if draw_na gt iref_na
+    let iref_na = draw_na
+  end
+  let from = to
 end
 
 * ---------------------------------------------------------------- figures
-let settled = (tran1.done_v gt tran1.vdd_v / 2) and (tran3.done_quiet_v gt tran1.vdd_v / 2)
-if settled
-  echo "restores_up = $&tran1.count_up"
-  echo "restores_down = $&tran1.count_down"
+* The steps start on a settled channel only if the sequencer is idle by
+* 0.35 s, so the run is voided otherwise.
+let idle = (hold_v lt 0.9) * (track_v lt 0.9)
+if idle
+  let restores_up = restores[0]
+  let restores_down = restores[1]
+  let restores_small_up = restores[2]
+  let restores_small_down = restores[3]
+  let recover_up_ms = recover[0]
+  let recover_down_ms = recover[1]
+  let recover_small_up_ms = recover[2]
+  let recover_small_down_ms = recover[3]
+  echo "rest_v = $&rest"
+  echo "restores_up = $&restores_up"
+  echo "restores_down = $&restores_down"
+  echo "restores_small_up = $&restores_small_up"
+  echo "restores_small_down = $&restores_small_down"
   echo "recover_up_ms = $&recover_up_ms"
   echo "recover_down_ms = $&recover_down_ms"
+  echo "recover_small_up_ms = $&recover_small_up_ms"
+  echo "recover_small_down_ms = $&recover_small_down_ms"
   echo "recover_ms = $&recover_ms"
+  echo "iref_na = $&iref_na"
 else
-  echo "Error: the restore has not finished by 0.35 s"
+  echo "Error: the sequencer is not idle by 0.35 s"
 end
 .endc
 

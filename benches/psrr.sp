@@ -3,6 +3,7 @@ Rubias channel supply rejection
 * psrr.sp - input-referred supply rejection at 100 Hz
 * ============================================================================
 .include $ROOT/netlist/rubias.spice
+.include $ROOT/netlist/rubias_seq.spice
 
 * ---------------------------------------------------------------- supply and reference
 vdd     vdd    0  dc {vdd} ac 0
@@ -23,8 +24,16 @@ op
 let supply_ua = -i(vdd) * 1e6
 echo "supply_ua = $&supply_ua"
 
-if supply_ua < 1.5
-  echo "Error: supply current $&supply_ua uA, the bias has not started"
+let hold_v = v(xdut.hold)
+let track_v = v(xdut.track)
+echo "hold_v = $&hold_v"
+echo "track_v = $&track_v"
+
+* A dead bias draws almost nothing and still gives a clean response, and a
+* sequencer left in hold or track shorts Cf, so either voids the run.
+let valid = (supply_ua gt 1.5) * (hold_v lt 0.9) * (track_v lt 0.9)
+if valid = 0
+  echo "Error: supply current $&supply_ua uA, hold $&hold_v V, track $&track_v V at the operating point"
 else
   ac lin 1 100 100
   let signal_gain = vm(out) / vm(in)

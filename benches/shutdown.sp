@@ -3,6 +3,7 @@ Rubias channel supply current in power-down
 * shutdown.sp - supply current with en low after the supply ramp
 * ============================================================================
 .include $ROOT/netlist/rubias.spice
+.include $ROOT/netlist/rubias_seq.spice
 
 * ---------------------------------------------------------------- supply, enable and reference
 vdd     vdd    0  pwl(0 0 10u {vdd})

@@ -3,6 +3,7 @@ Rubias reference start-up after a supply ramp
 * startup.sp - reference settling after a 10 us supply ramp
 * ============================================================================
 .include $ROOT/netlist/rubias.spice
+.include $ROOT/netlist/rubias_seq.spice
 
 * ---------------------------------------------------------------- supply and channel
 * The channel is judged against its own operating point, which keeps its
@@ -23,16 +24,21 @@ celec_r sig in_r 47n
 cload_r out_r 0 1p
 
 .control
-save v(xramp.vref) i(vramp)
+save v(xramp.vref) v(xramp.hold) v(xramp.track) i(vramp)
 
 * ---------------------------------------------------------------- operating point
 * A biased channel draws microamperes and holds vref near VTH0. The
-* zero-current state draws only leakage with vref near 0 V.
+* zero-current state draws only leakage with vref near 0 V. A sequencer
+* left in hold or track there would not be the channel's resting state.
 op
 let vref_v = v(xramp.vref)
 let supply_ua = -i(vramp) * 1e6
-let biased = (supply_ua gt 1.5) and (vref_v gt 0.5)
+let hold_v = v(xramp.hold)
+let track_v = v(xramp.track)
+let biased = (supply_ua gt 1.5) and (vref_v gt 0.5) and (hold_v lt 0.9) and (track_v lt 0.9)
 echo "vref_v = $&vref_v"
+echo "hold_v = $&hold_v"
+echo "track_v = $&track_v"
 echo "supply_ua = $&supply_ua"
 echo "biased = $&biased"
 

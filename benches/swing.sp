@@ -3,12 +3,15 @@ Rubias channel distortion and baseline shift at 2.5 mV
 * swing.sp - THD and output mean shift of a 2.5 mV, 100 Hz sine
 * ============================================================================
 .include $ROOT/netlist/rubias.spice
+.include $ROOT/netlist/rubias_seq.spice
 
 .param amp = 2.5m
 
 * ---------------------------------------------------------------- supply, enable and reference
+* en is high from a dc source before the supply ramps, so the flip-flops
+* never see en rise, and the power-up must still pass through hold.
 vdd     vdd    0  pwl(0 0 10u {vdd})
-ven     ensrc  0  pwl(0 0 10u {vdd})
+ven     ensrc  0  1.8
 ren     ensrc  en 1k
 vref    refsrc 0  0.6
 rref    refsrc ref 100k
@@ -23,18 +26,19 @@ xdut    vdd 0 en in ref out rubias
 cload   out    0  1p
 
 .control
-save v(out) v(in) v(vdd) v(xdut.xrst.done) v(xdut.xrst.hold)
+save v(out) v(in) v(vdd) v(xdut.hold) v(xdut.track)
 let period = 10m
 
 * ---------------------------------------------------------------- with the sine
 tran 20u 0.8 0 20u
-meas tran done_v find v(xdut.xrst.done) at=0.35
+meas tran hold_v find v(xdut.hold) at=0.35
+meas tran track_v find v(xdut.track) at=0.35
+meas tran powerup_hold_v max v(xdut.hold) from=0 to=20m
 meas tran mean_sine avg v(out) from=0.78 to=0.8
-meas tran vdd_v find v(vdd) at=0.35
 
-* The detector must never fire on the sine, so its restores are counted.
+* The window must never fire on the sine, so its restores are counted.
 let points = length(time)
-let high = v(xdut.xrst.hold) gt (vdd_v / 2)
+let high = v(xdut.hold) gt 0.9
 let rising = (high[1,points - 1] - high[0,points - 2]) gt 0.5
 let during = time[1,points - 1] ge 0.4
 let restores = mean(rising * during) * (points - 1)
@@ -65,21 +69,24 @@ let out_peak_mv = fundamental * 1000
 alterparam amp = 0
 reset
 tran 20u 0.8 0 20u
-meas tran done_quiet_v find v(xdut.xrst.done) at=0.35
+meas tran quiet_hold_v find v(xdut.hold) at=0.35
+meas tran quiet_track_v find v(xdut.track) at=0.35
 meas tran mean_quiet avg v(out) from=0.78 to=0.8
 let shift_mv = (tran1.mean_sine - mean_quiet) * 1000
 
 * ---------------------------------------------------------------- figures
-* A restore still running at 0.35 s would move the baseline by itself, so
-* the run is voided then.
-let settled = (tran1.done_v gt tran1.vdd_v / 2) and (done_quiet_v gt tran1.vdd_v / 2)
-if settled
+* A sequence still running at 0.35 s would move the baseline by itself, so
+* the run is voided then, and so is a power-up that never held.
+let powerup_hold = tran1.powerup_hold_v gt 0.9
+let idle = (tran1.hold_v lt 0.9) * (tran1.track_v lt 0.9) * (quiet_hold_v lt 0.9) * (quiet_track_v lt 0.9)
+echo "powerup_hold = $&powerup_hold"
+if idle * powerup_hold
   echo "out_peak_mv = $&tran1.out_peak_mv"
   echo "restores = $&tran1.restores"
   echo "thd_pct = $&tran1.thd_pct"
   echo "shift_mv = $&shift_mv"
 else
-  echo "Error: the restore has not finished by 0.35 s"
+  echo "Error: the sequencer is not idle by 0.35 s, or did not hold at power-up"
 end
 .endc
 

@@ -3,6 +3,7 @@ Rubias channel wake-up from power-down
 * wake.sp - reference settling and gain after en rises
 * ============================================================================
 .include $ROOT/netlist/rubias.spice
+.include $ROOT/netlist/rubias_seq.spice
 
 * ---------------------------------------------------------------- supply and reference
 vdd     vdd    0  dc {vdd} pwl(0 0 10u {vdd})
@@ -27,14 +28,18 @@ xdut    vdd 0 en in ref out rubias
 cload   out    0  1p
 
 .control
-save v(xdut.vref) v(out) v(in) i(vdd)
+save v(xdut.vref) v(xdut.hold) v(xdut.track) v(out) v(in) i(vdd)
 
 * ---------------------------------------------------------------- biased reference
 op
 let vref_v = v(xdut.vref)
 let supply_ua = -i(vdd) * 1e6
-let biased = (supply_ua gt 1.5) and (vref_v gt 0.5)
+let hold_v = v(xdut.hold)
+let track_v = v(xdut.track)
+let biased = (supply_ua gt 1.5) and (vref_v gt 0.5) and (hold_v lt 0.9) and (track_v lt 0.9)
 echo "vref_v = $&vref_v"
+echo "hold_v = $&hold_v"
+echo "track_v = $&track_v"
 echo "biased = $&biased"
 
 * ---------------------------------------------------------------- wakes
@@ -97,7 +102,11 @@ meas tran in_c integ in_cosine from=50m to=70m
 let out_amplitude = sqrt(out_s^2 + out_c^2) * 2 / 20m
 let in_amplitude = sqrt(in_s^2 + in_c^2) * 2 / 20m
 let gain_tran_db = db(out_amplitude / in_amplitude)
-echo "gain_tran_db = $&gain_tran_db"
+if op1.biased lt 1
+  echo "Error: the operating point is not the biased, idle channel"
+else
+  echo "gain_tran_db = $&gain_tran_db"
+end
 .endc
 
 .end

@@ -10,7 +10,7 @@ from pathlib import Path
 from model import netlist as cells
 from model import rubias_model as rm
 from rubias.figures import FigureError, printed_figures
-from rubias.ngspice import SimulationError, run_deck
+from rubias.ngspice import SimulationError, run_deck, sequencer_view
 from rubias.raw import RawFileError, read_raw
 from sizing.mismatch_budget import BudgetError, kit_sigma
 
@@ -29,7 +29,7 @@ PAIR     = ("xm1", "xm2")
 SINKS    = (("xm3a", "xm3b"), ("xm4a", "xm4b"))
 LOADS    = ("xm7", "xm8")
 CASCODES = ("xm5", "xm6", "xm9", "xm10")
-SWITCH   = "xrs"
+SWITCH   = "xs1"       # the restore's switch on x, idle
 PSEUDO   = ("xpra", "xprb")
 
 BREAKDOWN = ("pair_flicker", "sink_flicker", "load_flicker", "ota_thermal", "cascode_bias")
@@ -81,7 +81,6 @@ def probe(path, model, parameter):
 # ---------------------------------------------------------------------------
 def ota_deck(place, ota_models):
     wanted = {device: ("gm", "gds", "gmbs") for device in (*PAIR, *sum(SINKS, ()), *LOADS)}
-    wanted[SWITCH] = ("gds", "gbd")
     echoes = []
     for device, parameters in wanted.items():
         for parameter in parameters:
@@ -152,7 +151,7 @@ end
 
 def simulate_ota(place, subcircuits):
     ota_models = {instance.name: instance.model for instance in subcircuits["rubias_ota"]}
-    for device in (*PAIR, *sum(SINKS, ()), *LOADS, SWITCH):
+    for device in (*PAIR, *sum(SINKS, ()), *LOADS):
         if device not in ota_models:
             raise BenchError(f"rubias_ota has no device {device}")
 
@@ -161,7 +160,6 @@ def simulate_ota(place, subcircuits):
     names = ["supply_ua", "out_v", "g_out", "c_ota", "c_inn"]
     names += [f"{device}_{parameter}" for device in (*PAIR, *sum(SINKS, ()), *LOADS)
               for parameter in ("gm", "gds", "gmbs")]
-    names += [f"{SWITCH}_gds", f"{SWITCH}_gbd"]
     figures = printed_figures(log, names)
     if abs(figures["out_v"] - REFERENCE_V) > 1e-3:
         raise BenchError(f"the DC loop left the OTA output at {figures['out_v']} V")
@@ -212,13 +210,16 @@ def noise_shares(raw, subcircuits):
 # ---------------------------------------------------------------------------
 # Feedback network alone
 # ---------------------------------------------------------------------------
-def feedback_deck(place, models):
+def feedback_deck(place, models, switch_model):
     echoes = []
     for device in PSEUDO:
         for parameter in ("gm", "gds", "gbd"):
             echoes += [f"let {device}_{parameter} = {probe('xfb.' + device, models[device], parameter)}",
                        f'echo "{device}_{parameter} = $&{device}_{parameter}"']
-    return f"""Rubias feedback network alone at {place['name']}
+    for parameter in ("gds", "gbd"):
+        echoes += [f"let {SWITCH}_{parameter} = {probe('xrst.' + SWITCH, switch_model, parameter)}",
+                   f'echo "{SWITCH}_{parameter} = $&{SWITCH}_{parameter}"']
+    return f"""Rubias feedback network and idle restore at {place['name']}
 {includes(place)}.options sparse
 
 * ---------------------------------------------------------------- terminals
@@ -232,6 +233,18 @@ itest  0     x   dc 0 ac 1
 hsense sense 0   vsense 1
 
 xfb    0     in  x    out  rubias_feedback
+
+* ---------------------------------------------------------------- idle restore
+* The sequencer's levels are held low, as in IDLE, so the switch on x is
+* off and its well sits at the reference.
+vdd    vdd   0   {{vdd}}
+vref   ref   0   {REFERENCE_V}
+vhold  hold  0   0
+vtrack track 0   0
+vrun   run   0   0
+xbias  vdd   0   vdd  vref tail vbpc vbn vbnc rubias_bias
+rtail  tail  0   400k
+xrst   vdd   0   vdd  ref  x    out  vref vbpc vbn hold track run rstn clk over rubias_restore
 
 .control
 op
@@ -250,10 +263,13 @@ def simulate_feedback(place, subcircuits):
     for device in PSEUDO:
         if device not in models:
             raise BenchError(f"rubias_feedback has no device {device}")
+    restore = {instance.name: instance.model for instance in subcircuits["rubias_restore"]}
+    if SWITCH not in restore:
+        raise BenchError(f"rubias_restore has no device {SWITCH}")
     folder = place["folder"] / "feedback"
-    log = run_deck(folder, "feedback", feedback_deck(place, models))
-    figures = printed_figures(log, [f"{device}_{parameter}" for device in PSEUDO
-                                    for parameter in ("gm", "gds", "gbd")])
+    log = run_deck(folder, "feedback", feedback_deck(place, models, restore[SWITCH]))
+    names = [f"{device}_{parameter}" for device in PSEUDO for parameter in ("gm", "gds", "gbd")]
+    figures = printed_figures(log, names + [f"{SWITCH}_gds", f"{SWITCH}_gbd"])
     density = read_raw(folder / "feedback_density.raw", "Noise Spectral Density",
                        ["frequency", "inoise_spectrum"], min_points=10)
     figures["frequency"] = density["frequency"]
@@ -265,12 +281,20 @@ def simulate_feedback(place, subcircuits):
 # Channel
 # ---------------------------------------------------------------------------
 def channel_deck(place, bench):
-    """A channel bench's own deck, with the corner's models and netlist in place of its include."""
+    """A channel bench's own deck, with the corner's models and netlists in place of its includes.
+
+    signoff fills in $ROOT in the sequencer's view, so that d_cosim finds its
+    compiled logic. Here a copy with the path written out stands in for it.
+    """
     text = (ROOT / "benches" / bench).read_text()
-    line = ".include $ROOT/netlist/rubias.spice"
-    if line not in text:
-        raise BenchError(f"benches/{bench} no longer includes the channel as '{line}'")
-    return text.replace(line, includes(place) + f".include {ROOT / 'netlist' / 'rubias.spice'}")
+    channel = ".include $ROOT/netlist/rubias.spice"
+    logic = ".include $ROOT/netlist/rubias_seq.spice"
+    for line in (channel, logic):
+        if line not in text:
+            raise BenchError(f"benches/{bench} no longer includes '{line}'")
+    view = sequencer_view(ROOT, place["folder"])
+    text = text.replace(channel, includes(place) + f".include {ROOT / 'netlist' / 'rubias.spice'}")
+    return text.replace(logic, f".include {view}")
 
 
 def bench_value(bench, pattern):
@@ -337,9 +361,10 @@ def evaluate(place, caps, ota, feedback, ota_instances):
     c_out = rm.output_load(caps["c_load"], c_next, ota["c_ota"] + caps["wire_out"], c_f, beta)
     fh_hz = rm.upper_corner_hz(beta, gm1, c_out)
 
-    # pseudo-resistor and reset switch in parallel from x to out
+    # pseudo-resistor from x to out, and the idle switch from x to ref
     halves = [feedback[f"{device}_gm"] + feedback[f"{device}_gds"] + feedback[f"{device}_gbd"] for device in PSEUDO]
-    conductance = rm.series(*halves) + ota[f"{SWITCH}_gds"] + ota[f"{SWITCH}_gbd"]
+    conductance = rm.series(*halves)
+    switch = feedback[f"{SWITCH}_gds"] + feedback[f"{SWITCH}_gbd"]
     fl_hz = rm.lower_corner_hz(conductance, c_f)
 
     # offset
@@ -356,7 +381,7 @@ def evaluate(place, caps, ota, feedback, ota_instances):
     # ngspice, so 4kTG is printed beside it and left out of the total.
     pseudo_density = feedback["density"] * rm.current_to_input_power(feedback["frequency"], c_in)
     pseudo_power = rm.sampled_band_power(feedback["frequency"], pseudo_density, *BAND_HZ)
-    pseudo_4ktg = rm.junction_thermal_power(conductance, place["temp"], c_in, *BAND_HZ)
+    pseudo_4ktg = rm.junction_thermal_power(conductance + switch, place["temp"], c_in, *BAND_HZ)
 
     breakdown = {group: ota_power * share for group, share in ota["shares"].items()}
     breakdown["pseudo"] = pseudo_power

@@ -21,6 +21,8 @@ LOAD_PLATES = 4       # the kit draws MIM plates up to 30 um
 LOAD_PLATE_UM = 24.35 # 4 x 1.20 pF, sets f_H from the simulated gm1
 WELL_AREA_UM2 = 5.0   # 3.3 x 1.5 um: both devices on one diffusion, an n-tap
 WELL_EDGE_UM = 9.6    # and the kit's 0.18 um well enclosure all round
+BALANCE_UM = 2.3      # 12 fF from the well to out, about twice the well's own
+                      # capacitance to vss (5 fF of wire and its junction)
 
 BANNER = "* " + "=" * 76
 
@@ -65,6 +67,16 @@ def netlist():
         "* Its leakage is drawn from out through xprb and shows as output offset,",
         "* most at 70 C.",
         f"xdwell  vss  well {WELL_DIODE} area={WELL_AREA_UM2:g} pj={WELL_EDGE_UM:g} $ estimated well of the two least devices",
+        "",
+        "* balance capacitor, top plate on the well",
+        "* With x still and out swinging, a well held only by its capacitance to",
+        "* vss follows out too little: the out-side device then sees most of the",
+        "* swing and, being a junction diode one way and an MOS diode the other,",
+        "* pumps charge into the well, which the x-side device passes on to x. A",
+        "* 2.5 mV sine at tt and 70 C moved the output's mean by -30 mV. Coupling the well",
+        "* to out so that it follows out by a little over half splits the swing",
+        "* between the two devices, whose currents then cancel.",
+        mim("xcbal", "well", "out", BALANCE_UM) + f" $ {2.0 * (BALANCE_UM + 0.15) ** 2:.0f} fF, balances the well's swing",
         "",
         f"* load capacitor CL, {LOAD_PLATES} plates of {plate_pf:.2f} pF, bottom plates on vss",
         "* It sets the typical f_H from the simulated gm1 of the input pair.",

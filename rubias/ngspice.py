@@ -111,6 +111,21 @@ def run_deck(folder, name, text):
     return output
 
 
+
+def sequencer_view(root, folder):
+    """A copy of the sequencer's d_cosim view with $ROOT written out.
+
+    signoff fills in $ROOT when it runs a deck, so that d_cosim finds the
+    compiled logic; a deck run outside signoff includes this copy instead.
+    """
+    view = Path(root) / "netlist" / "rubias_seq.spice"
+    if not (Path(root) / "build" / "rubias_seq_cosim.so").is_file():
+        raise SimulationError("build/rubias_seq_cosim.so is missing (make)")
+    copy = Path(folder) / view.name
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(view.read_text().replace("$ROOT", str(root)))
+    return copy
+
 def netlist_commit(root, paths):
     """Short commit of the work tree, marked when any of paths has uncommitted changes."""
     def git(*arguments):

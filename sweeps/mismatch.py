@@ -46,7 +46,12 @@ RECORDS = (
     Record("ac",      "ff_2v0_70c", "",        ("fh_khz", "fl_hz", "gain_db", "supply_ua"), (".3f", ".3g", ".3f", ".3f")),
     Record("offset",  "tt_1v8_27c", "temp=27,70", ("vos_mv",),                       (".2f",)),
     Record("swing",   "ss_1v6_0c",  "temp=0",  ("thd_pct", "shift_mv", "out_peak_mv", "restores"), (".3f", ".2f", ".1f", ".0f")),
-    Record("overload", "ss_1v6_0c", "temp=0",  ("recover_ms", "restores_up", "restores_down"), (".0f", ".0f", ".0f")),
+    Record("overload", "ss_1v6_0c", "temp=0",  ("recover_ms", "restores_up", "restores_down",
+                                                "restores_small_up", "restores_small_down", "iref_na"),
+           (".0f", ".0f", ".0f", ".0f", ".0f", ".3f")),
+    Record("window",  "ss_1v6_0c",  "",        ("trip_high_mv", "release_high_mv", "trip_low_mv", "release_low_mv", "iq_na"),
+           (".1f", ".1f", ".1f", ".1f", ".1f")),
+    Record("clock",   "ss_1v6_0c",  "",        ("period_ms", "duty", "irun_na"), (".3f", ".3f", ".1f")),
 )
 
 
@@ -143,7 +148,10 @@ because the pseudo-resistor's well leakage grows with temperature. The
 swing and overload benches ran at ss_1v6_0c and 0 C, where the output
 stage has the least headroom, so that the restore detector's thresholds
 are tried against the swing (no restore during the 2.5 mV sine) and
-against the output left after a 300 mV step. The
+against the output left after a 300 mV and a 50 mV step. The window
+bench gives the restore's two thresholds on each side of ref (trip and
+release) on their own, and the clock bench the oscillator's period, both at
+ss_1v6_0c and 0 C. The
 figures were read from each sample's run.log. Signoff reported the
 netlists as follows. It names the cells that it simulated as schematics, and
 a cell with a layout that it does not name (rubias_bias) was simulated from

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rubias.figures import FigureError, printed_figures  # noqa: E402
-from rubias.ngspice import SimulationError, model_header, netlist_commit, run_deck, spice_settings  # noqa: E402
+from rubias.ngspice import SimulationError, model_header, netlist_commit, run_deck, sequencer_view, spice_settings  # noqa: E402
 
 BUILD = ROOT / "build" / "powerup"
 CONFIG = ROOT / "signoff" / "rubias.toml"
@@ -27,10 +27,10 @@ LIMITS = ROOT / "signoff" / "rubias.limits.toml"
 # ---------------------------------------------------------------------------
 CORNERS = ("tt_1v8_27c", "ss_1v6_0c")
 
-# The sine is the channel bench's electrode signal. The quiet run takes
-# larger steps once the reset has let go.
+# The sine is the channel bench's electrode signal. Both runs keep the step
+# below a twentieth of the restore's clock period.
 SIGNALS = {
-    "quiet": ("0",              "2m"),
+    "quiet": ("0",              "50u"),
     "sine":  ("sin(0 1m 100)",  "50u"),
 }
 
@@ -43,13 +43,15 @@ STARTS = {
 
 STOP_S = 2.0
 WORKERS = 4
-AIM_MV = 20.0
+AIM_MV = 2.0
+AIM_AT = "350ms"
 
 # Each residual is the mean over the 10 ms before its time, one period of the sine.
 WINDOWS = {
-    "50ms": (40e-3, 50e-3),
-    "1s":   (0.99,  1.0),
-    "2s":   (1.99,  2.0),
+    "50ms":  (40e-3, 50e-3),
+    "350ms": (0.34,  0.35),
+    "1s":    (0.99,  1.0),
+    "2s":    (1.99,  2.0),
 }
 FIGURES = ("settled_v", "op_supply_ua", "supply_1s_ua", *(f"residual_{label}_mv" for label in WINDOWS))
 
@@ -99,14 +101,6 @@ celec   sig    in 47n
 * ---------------------------------------------------------------- channel and next stage
 xdut    vdd 0 en in ref out rubias
 cload   out    0  1p
-
-* ---------------------------------------------------------------- time steps
-* The restore's hold ends within microseconds of its timer firing, and a
-* 2 ms step there leaves tens of millivolts of false charge on x. The pulse
-* edges force a step of at most 1 us over the first 2 ms after the start and
-* are not wired to the channel.
-vstep   step   0  pulse(0 1 {start:g} 1u 1u 1u 4u 500)
-rstep   step   0  1meg
 """
 
 # The operating point takes the dc value of vdd and the transient starts from
@@ -120,7 +114,7 @@ let op_supply_ua = -i(vdd) * 1e6
 echo "settled_v = $&settled_v"
 echo "op_supply_ua = $&op_supply_ua"
 
-save v(out) v(in) v(xdut.x) v(xdut.xrst.hold) v(xdut.xrst.done) i(vdd)
+save v(out) v(in) v(xdut.x) v(xdut.hold) v(xdut.track) i(vdd)
 tran 10u {stop:g} 0 {step}
 {measures}
 meas tran supply_a avg i(vdd) from={supply_from:g} to={supply_to:g}
@@ -128,7 +122,7 @@ let supply_1s_ua = -supply_a * 1e6
 echo "supply_1s_ua = $&supply_1s_ua"
 
 set filetype=binary
-write powerup.raw v(out) v(in) v(xdut.x) v(xdut.xrst.hold) v(xdut.xrst.done)
+write powerup.raw v(out) v(in) v(xdut.x) v(xdut.hold) v(xdut.track)
 .endc
 """
 
@@ -228,6 +222,15 @@ def main():
     if not netlists:
         raise PowerupError("netlist/ holds no .spice file")
 
+    view = ROOT / "netlist" / "rubias_seq.spice"
+    if view not in netlists:
+        raise PowerupError("netlist/ holds no rubias_seq.spice")
+    try:
+        copy = sequencer_view(ROOT, BUILD)
+    except SimulationError as error:
+        raise PowerupError(str(error)) from error
+    netlists = [copy if path == view else path for path in netlists]
+
     state = netlist_commit(ROOT, ["netlist", "signoff/rubias.toml"])
     plan = [corner for corner in corners() if not arguments.corner or corner.name in arguments.corner]
     starts = [start for start in STARTS if not arguments.start or start in arguments.start]
@@ -243,7 +246,7 @@ def main():
     summary = (f"Netlists of commit {state}, schematic, [spice] options \"{options}\", "
                f"{seconds:.0f} s of wall time\n"
                f"Residual: out minus the operating point's out, mean of the 10 ms before each time after the start, "
-               f"aim {AIM_MV:g} mV at 1 s without signal\n\n{table(runs)}\n")
+               f"aim {AIM_MV:g} mV at 0.35 s without signal\n\n{table(runs)}\n")
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / "results.txt").write_text(summary)
     print("\n" + summary)
@@ -252,8 +255,8 @@ def main():
     for run in failed:
         print(f"{run.corner.name} {run.signal}: {run.failure} (see {run.folder / 'run.log'})")
     quiet = [run for run in runs if run.signal == "quiet" and not run.failure]
-    missed = [run for run in quiet if abs(run.figures["residual_1s_mv"]) > AIM_MV]
-    print(f"{len(missed)} of {len(quiet)} runs without signal miss the aim of {AIM_MV:g} mV at 1 s")
+    missed = [run for run in quiet if abs(run.figures[f"residual_{AIM_AT}_mv"]) > AIM_MV]
+    print(f"{len(missed)} of {len(quiet)} runs without signal miss the aim of {AIM_MV:g} mV at 0.35 s")
     return 1 if failed else 0
 
 
