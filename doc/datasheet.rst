@@ -62,9 +62,10 @@ temperature points       0, 27 and 70 C at each corner, where a row asks for the
 4 Block diagram
 ===============
 
-The channel holds three blocks. The bias core is drawn and extracted, and
-the amplifier and the feedback network are schematics with estimated wire
-loads and junction areas.
+The channel holds five blocks. The bias core is drawn and extracted, and
+the amplifier, the feedback network and the restore are schematics with
+estimated wire loads and junction areas. The sequencer is SystemVerilog,
+co-simulated through d_cosim.
 
 ::
 
@@ -86,15 +87,17 @@ The blocks are listed below.
 block             subcircuit             contents
 ================  =====================  ================================================
 bias core         rubias_bias            VTH0 reference, start-up, cascoded 10:1 tail mirror
-amplifier         rubias_ota             folded cascode, pfet_01v8_lvt input pair, power-up reset
+amplifier         rubias_ota             folded cascode, pfet_01v8_lvt input pair
 feedback network  rubias_feedback        Cin (100 MIM units), Cf (1 unit), pseudo-resistor, CL
+restore           rubias_restore         T-switch, tracking release, window, oscillator
+sequencer         rubias_seq             HOLD, TRACK, QUALIFY and IDLE, counted
 ================  =====================  ================================================
 
 The mid-band gain is Cin/Cf. The upper corner is beta*gm1/(2*pi*C_out),
 where beta = Cf/(Cin + Cf + Cp) and C_out is the whole load at out, so it
 follows the tail current. The lower corner is set by Cf and the
-conductance from x to out, that of the pseudo-resistor and the reset
-switch, which rises steeply with temperature.
+conductance from x to out, that of the pseudo-resistor and the restore's
+idle switch, which rises steeply with temperature.
 
 5 Electrical characteristics
 ============================
@@ -110,7 +113,13 @@ by its source:
 
 Unless noted, the figures come from ``signoff run --release
 signoff/rubias.toml`` on commit f68afb7 (run R1), which ended in SIGNOFF
-PASS. Signoff's own table marks every row of this configuration
+PASS. That commit predates the restore of section 7, which replaced the
+reset inside the amplifier and added the window, the oscillator and the
+balance capacitor; the table has not been rerun on these netlists. At
+tt_1v8_27c the benches gave, on them (run S1 of section 7): gain 39.90 dB,
+noise 3.96 uVrms, supply rejection 70.0 dB, power 8.55 uW, transient gain
+39.85 dB, phase margin 89.8 deg, reference settling 41.8 us, model
+bandwidth error 0.91% and model noise error 0.05 dB. Signoff's own table marks every row of this configuration
 "schematic", because the configuration is of kind models, although its
 benches simulate the extracted bias core. The worst figure is taken over
 the three sign-off corners and, where the row asks for them, over 0, 27 and
@@ -271,54 +280,129 @@ ss_1v6_0c     0.60 mHz  18.9 mHz  2.02 Hz
 ff_2v0_70c    0.79 mHz  24.7 mHz  2.63 Hz
 ============  ========  ========  ========
 
-7 Power-up
-==========
+7 Restore, signal range and power-down
+======================================
 
-The pseudo-resistor passes too little current to charge Cin after power-up,
-so rubias_ota contains a power-up reset. An NMOS switch holds x on out while
-the bias settles, and a timer charged from a scaled copy of the bias releases
-it about 100 us after the supply ramp. The release tracks a diode current
-that falls as 1/t, and a second timer turns the switch fully off 0.1 to 0.2 s
-after power-up. The reset draws no static current.
+The figures of this section come from ``signoff sim signoff/rubias.toml
+BENCH --corner CORNER`` runs of the schematic restore with the extracted
+bias core, on the netlists of the commit that carries this section, run
+one bench at a time (run S1). They are not from a whole ``signoff run``,
+which has not completed on these netlists, and the model does not cover
+the restore.
 
-The release leaves a residual on Cf that then decays with the
-pseudo-resistor's time constant. The output's distance from its settled
-value 1 s after power-up is listed below (schematic, R4).
+7.1 Restore
+-----------
 
-============  ==========  ==================
-corner        no signal   1 mV, 100 Hz sine
-============  ==========  ==================
-tt_1v8_27c    +2.5 mV     +10.9 mV
-ss_1v6_0c     +10.3 mV    +33.9 mV
-============  ==========  ==================
+The pseudo-resistor passes too little current to charge Cin after power-up
+or to bring the output back after an electrode step, so rubias_restore
+holds x on out and releases it, and rubias_seq counts the time of each
+phase in cycles of a gated oscillator (README, section 1.4). The oscillator
+and the window, each alone on the bias core (clock and window benches,
+the oscillator with the sequencer's 23 fF clock load), give:
 
-Without signal the residual stays within 20 mV. With a signal present during
-power-up, charging Cin moves the electrode node, which relaxes through the
-electrode's 47 ms time constant and appears 100 times larger at out, so the
-residual at ss_1v6_0c is 33.9 mV.
+==========  ====  ========  =======  =================  =================
+corner      temp  period    running  trip, + and -      release, + and -
+==========  ====  ========  =======  =================  =================
+tt_1v8_27c  0 C   1.956 ms  74.7 nA  +383.7, -375.1 mV  +127.2, -125.1 mV
+tt_1v8_27c  27 C  1.937 ms  76.5 nA  +385.2, -375.6 mV  +127.4, -124.5 mV
+tt_1v8_27c  70 C  1.920 ms  79.5 nA  +390.9, -380.5 mV  +129.3, -126.0 mV
+ss_1v6_0c   0 C   2.349 ms  68.9 nA  +376.5, -380.3 mV  +124.5, -126.9 mV
+ss_1v6_0c   70 C  2.295 ms  73.7 nA  +385.2, -385.2 mV  +127.2, -127.5 mV
+ff_2v0_70c  0 C   1.622 ms  81.2 nA  +390.3, -370.0 mV  +129.5, -122.7 mV
+ff_2v0_70c  70 C  1.598 ms  87.2 nA  +396.0, -376.1 mV  +131.1, -124.5 mV
+==========  ====  ========  =======  =================  =================
 
-7.1 Power-down and wake
+Over 30 fixed-seed mismatch samples at ss_1v6_0c and 0 C, the trip
+thresholds read 361.5 to 395.4 mV above ref (sigma 8.3 mV) and 357.6 to
+401.7 mV below it (sigma 10.8 mV), and the release thresholds 111.0 to
+132.0 mV above (sigma 5.0 mV) and 110.5 to 141.0 mV below (sigma 7.4 mV).
+The window draws 38 to 49 nA, the oscillator nothing measurable while
+stopped (at most 31 pA at ff_2v0_70c and 70 C), and its duty is 50%. Its
+edges take 63 ns to 1.6 us from 10 to 90%.
+
+The phases are counts of that period, so their times follow it: at the
+periods above, HOLD (2 cycles, 1.5 after a reset, since the oscillator's
+first edge comes half a period after it starts) lasts 2.4 to 4.7 ms, TRACK
+(100 cycles) 160 to 235 ms, and QUALIFY (32 cycles) 51 to 75 ms, which is
+the time that out must stay beyond a trip threshold before a restore.
+
+7.2 Signal range
+----------------
+
+A 100 Hz sine at the electrode from 0.4 s after power-up (swing bench),
+with THD over the last period at 0.8 s and the shift of the output's mean
+against the same run without the sine:
+
+====================  ====  ======  ==========  ========
+corner and amplitude  temp  THD     mean shift  restores
+====================  ====  ======  ==========  ========
+tt_1v8_27c, 1 mV      27 C  0.018%  +0.69 mV    0
+tt_1v8_27c, 2.5 mV    0 C   0.073%  +3.82 mV    0
+tt_1v8_27c, 2.5 mV    27 C  0.087%  +3.64 mV    0
+tt_1v8_27c, 2.5 mV    70 C  0.199%  +3.63 mV    0
+tt_1v8_27c, 4 mV      27 C  2.32%   +5.21 mV    0
+ss_1v6_0c, 2.5 mV     0 C   0.078%  +4.79 mV    0
+ss_1v6_0c, 2.5 mV     27 C  0.087%  +4.74 mV    0
+ss_1v6_0c, 2.5 mV     70 C  0.183%  +13.04 mV   0
+ff_2v0_70c, 2.5 mV    0 C   0.068%  +2.67 mV    0
+ff_2v0_70c, 2.5 mV    27 C  0.085%  +2.38 mV    0
+ff_2v0_70c, 2.5 mV    70 C  0.218%  -5.20 mV    0
+====================  ====  ======  ==========  ========
+
+At 4 mV the output's peaks (388 mV from ref) reach the window's trip
+threshold, but out passes back through the release band every half period,
+so QUALIFY never completes and no restore fires. The 1 and 4 mV points ran
+at tt_1v8_27c and 27 C only. The mean shift at 70 C misses the
+signal_shift row at ss_1v6_0c and ff_2v0_70c: the pseudo-resistor
+rectifies the output swing (Rubias design failures, section 1.24).
+
+The output rests at ref, 0.6 V, which leaves about 0.25 V of linear swing
+below it at ss_1v6_0c and 0 C, where the output stage reaches down to about
+0.35 V. At the gain of 100 that is the 2.5 mV of the input_range row; the
+clinical 5 mV range of an ECG front end would need a lower gain or a rest
+level nearer mid-supply.
+
+7.3 Overload recovery
+---------------------
+
+The overload bench steps the electrode by 300 mV at 0.4 s and back at
+1.0 s, then by 50 mV at 1.6 s and back at 2.2 s, and reads, for each step,
+the time after which out stays within 20 mV of its rest level (its mean in
+the 0.1 s before the first step). Each of the four steps fired exactly one
+restore at every point below. The table gives the longest recovery of the
+four steps at 0, 27 and 70 C, and the largest 10 ms average of the current
+from ref over the three temperatures.
+
+==========  =======  =======  =======  ========
+corner      0 C      27 C     70 C     from ref
+==========  =======  =======  =======  ========
+tt_1v8_27c  65.5 ms  65.4 ms  68.2 ms  34.0 pA
+ss_1v6_0c   74.9 ms  77.1 ms  77.6 ms  31.7 pA
+ff_2v0_70c  54.0 ms  53.7 ms  53.7 ms  36.2 pA
+==========  =======  =======  =======  ========
+
+The same bench with 10 mV steps (tt_1v8_27c, 27 C) saturated the output on
+each step, fired one restore each, and recovered within 62 to 64 ms, with
+0.3 pA from ref. With the window's output cut (planted fault
+overload_window_cut) every point at tt_1v8_27c read 600 ms, the whole
+window, against the 500 ms row.
+
+7.4 Power-down and wake
 -----------------------
 
-With en low every branch of the bias core is off, and so is the OTA. out
-is undefined in power-down, and the power-up reset runs again only from
-the supply ramp, not from en. The figures below come from the shutdown and
-wake benches at tt_1v8_27c (``signoff sim signoff/rubias.toml``, extracted
-core, commit 470ca47), and their rows met at every corner in a whole
-``signoff run`` on the same netlists.
+With en low every branch of the bias core is off, and so are the OTA, the
+window and the oscillator, and the sequencer is held in HOLD. out is
+undefined in power-down. When en rises the reference starts as at power-up,
+and once vref is up the sequencer passes through HOLD and TRACK.
 
 =======================================================  =========
-figure                                                   value
+figure (tt_1v8_27c, S1)                                   value
 =======================================================  =========
-supply current with en low                               15.6 pA
+supply current with en low                               30.4 pA
 current into ref with en low                             2.6 pA
-vref within 1% after en rises, worst of three wakes      30.2 us
-100 Hz gain 30 to 50 ms after the last en rise           39.97 dB
+vref within 1% after en rises, worst of three wakes      33.5 us
+100 Hz gain 30 to 50 ms after the last en rise           39.87 dB
 =======================================================  =========
-
-Input range, THD against amplitude and overload recovery are not given
-here yet. The channel still carries the reset whose p-well clamps the
-output above x, so these figures are open.
 
 8 Model
 =======
@@ -451,10 +535,12 @@ rubias_bias, drawn                  18 524 um2     signoff run, 470ca47
 Cin, 100 plates of 10 x 10 um       10 000 um2     netlist
 Cf, 1 plate of 10 x 10 um           100 um2        netlist
 CL, 4 plates of 24.35 x 24.35 um    2 372 um2      netlist
-power-up reset, 5 plates of 22 um   2 420 um2      netlist
+restore gate, 1 plate of 22 um      484 um2        netlist
+oscillator, 2 plates of 22.5 um     1 013 um2      netlist
+balance, 1 plate of 2.3 um          5 um2          netlist
 ==================================  =============  ===========================
 
-The amplifier and the feedback network are not drawn, and neither is the
+The amplifier, the feedback network and the restore are not drawn, nor is the
 channel's top level. Their figures come from schematics with estimated wire
 loads (10 to 30 fF a node) and junction areas from the planned finger
 geometry, and the area of the whole channel is not known yet.

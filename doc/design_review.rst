@@ -13,7 +13,9 @@ The plan was read against the specification in independent passes that
 worked concrete cases by hand from the kit's model cards. The table below
 holds each finding with its failing case, its severity, the fix and the test
 or run that covers it. The last column says whether that test has run on the
-current netlists.
+current netlists. XR1 and XR2 are this project's own findings on the signed-off
+core, named SR1 and SR2 here before the review of the restore draft gave
+those names to its own findings (SR1 to SR5 below).
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +95,7 @@ current netlists.
      - loop gain by current injection at the OTA output
      - loop bench, whose crossover must sit near f_H
      - yes
-   * - SR1
+   * - XR1
      - the bias and ac rows bind the extracted core, but no bench includes
        an extracted netlist, so a layout that shifts the subthreshold ratio
        can move the tail current by 20% unseen
@@ -103,7 +105,7 @@ current netlists.
      - every bench of signoff/rubias.toml, and reference_settling on the
        core alone in signoff/rubias_bias.toml
      - yes
-   * - SR2
+   * - XR2
      - .noise gives the MOS junctions no noise, yet junctions carry most of
        the conductance from x to out (2.84 pS at ff_2v0_70c), so the noise
        row reads about 1.2 dB low at ff_2v0_70c
@@ -175,7 +177,8 @@ current netlists.
        every junction from x unbiased over the swing, and the sinks move to
        gm/ID near 13 so that the output reaches 0.35 V
      - rows input_range and signal_shift (swing bench)
-     - no, the restore is not in the channel yet
+     - yes: input_range met, signal_shift missed at 70 C (pending, see
+       section 2)
    * - RV8
      - after a 50 mV electrode step the output stays saturated for more
        than 20 s at 27 C, because only the pseudo-resistor's femtoamperes
@@ -184,7 +187,7 @@ current netlists.
      - a window detector referenced to ref fires the restore when out
        stays beyond the swing for a qualifying time timed from I_P
      - row overload_recovery (overload bench), and its planted fault
-     - no, as RV7
+     - yes
    * - RV9
      - nothing powers the channel down
      - moderate
@@ -192,6 +195,75 @@ current netlists.
        bias core, and the restore holds x on out while it is low
      - rows shutdown_current, wake_settling and wake_function, and the
        planted fault of a branch that conducts in power-down
+     - yes
+   * - RV10
+     - a window on x misses every electrode step that saturates out by
+       less than about 90 mV: after +50 mV, out sits at 0.048 V while x is
+       only 42 mV above ref
+     - serious
+     - the window watches out, referenced to ref, with trip thresholds
+       between ref +- 0.30 and +- 0.45 V and release near ref +- 0.13 V,
+       and a counted qualifying time; the overload bench adds a 50 mV step
+       and back
+     - overload_recovery, with 50 mV steps of either sign
+     - yes
+   * - RV11
+     - delays of tens of milliseconds from picoampere currents moved from
+       14 ms to beyond 0.4 s over corners
+     - serious
+     - every delay of a millisecond or more is a count of an oscillator
+       biased from I_P, which rubias_seq starts and stops
+     - every transient bench's check that the sequencer is idle by 0.35 s,
+       and the seq bench
+     - yes
+   * - RV12
+     - with the old reset, out rests 83 to 195 mV above ref 0.35 to 0.4 s
+       after power-up, and ``make powerup`` fails on a net the channel does
+       not hold
+     - moderate
+     - the restore replaces the old reset; ``make powerup`` probes the
+       sequencer's hold and track and prints the residual at 0.35 s
+     - ``make powerup``
+     - no, not rerun on this netlist (section 2)
+   * - SR1
+     - benches that start from an operating point would see the sequencer
+       in HOLD or unknown, and read a follower
+     - serious
+     - the simulation view is IDLE at an operating point, its reset acts on
+       the level, and every such bench prints hold and track and voids
+       itself if either is high
+     - every row read from an operating point
+     - yes
+   * - SR2
+     - no reset when en is high before the supply
+     - serious
+     - rstn is en AND ready, ready rising once vref is up
+     - the swing bench, whose en is high from a DC source before the
+       supply ramps, through its check of hold during power-up and of idle
+       by 0.35 s
+     - yes
+   * - SR3
+     - IDLE within 0.1 s and 2 mV of residue cannot both hold with the
+       47 ms electrode
+     - serious
+     - HOLD at most 10 ms, TRACK at least 140 ms at the fast end with the
+       1/t release, IDLE within 0.3 s
+     - wake_function, the benches' idle check, ``make powerup``
+     - yes, except ``make powerup`` (as RV12)
+   * - SR4
+     - after a negative step the output can fall back inside the window
+       before the qualifying time ends
+     - serious
+     - hysteresis: over falls only within about ref +- 0.13 V
+     - overload_recovery at 70 C, with each step's restore count
+     - yes
+   * - SR5
+     - a middle node held at ref as the out-side switch's p-well would draw
+       tens to hundreds of nA from ref when out saturates low
+     - serious
+     - the out-side switch sits in the substrate on vss; only the x-side
+       switch keeps its well on the middle node
+     - ref_draw (overload bench)
      - yes
    * - MR1
      - with out at 0.35 V the NMOS cascode has no voltage left, because
@@ -210,7 +282,7 @@ current netlists.
        each new bench compared with its own quiet run, voided if the
        restore has not finished by 0.35 s
      - swing and overload benches at 0 C
-     - no, as RV7
+     - yes
    * - MR3
      - rail-referenced thresholds miss the output that stalls near
        ref + 0.3 V after the pseudo-resistor's fast phase
@@ -218,7 +290,7 @@ current netlists.
      - thresholds referenced to ref, and a qualifying time from I_P between
        a QRS peak and the overload row's 500 ms, with restores counted
      - overload_recovery at every corner, and its planted fault
-     - no, as RV7
+     - yes
    * - MR4
      - the start-up's kick fights the power-down clamps, or stays blind
        after a short en-low pulse
@@ -264,6 +336,6 @@ some at ss_1v6_0c and 0 C only after true gmin stepping. RV3: out is
 2.5 mV (tt) and 10.3 mV (ss_1v6_0c) from its operating point at 1 s without
 signal, and 10.9 mV and 33.9 mV with the 1 mV sine. RV4: the mean offset at
 tt is 0.83 mV at 27 C and 3.68 mV at 70 C. RV5: the startup bench reads 39.2
-to 40.6 us over 30 samples at ss_1v6_0c. SR2: the model bench prints the junctions'
+to 40.6 us over 30 samples at ss_1v6_0c. XR2: the model bench prints the junctions'
 4kTG term as 0.17 uVrms at tt_1v8_27c, 0.02 uVrms at ss_1v6_0c and
 2.05 uVrms at ff_2v0_70c, against 3.54 uVrms from .noise at ff_2v0_70c.

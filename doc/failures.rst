@@ -363,3 +363,155 @@ corner, so the channel still carries the reset inside rubias_ota.
 - At ss_1v6_0c the same netlist's operating point lands with out at
   0.07 V, and done never fires, so the block would break rows that the
   channel meets today.
+
+The restore of sections 1.17 to 1.24, a counted sequence clocked by an
+oscillator from I_P, replaced this block and the reset inside rubias_ota.
+
+1.17 Icarus ran one analysis a session under d_cosim
+----------------------------------------------------
+
+The sequencer's first simulation view loaded Icarus through d_cosim
+(simulation="ivlng"). An operating point followed by an ac analysis, as
+every bench of the channel runs, stopped with "This VVP simulation has
+already run", and a second instance of the view failed the same way. The
+view now loads a Verilator model of a small wrapper (rtl/rubias_seq_cosim.v,
+one input and one output vector), which ``make`` builds with ngspice's
+vlnggen script into build/rubias_seq_cosim.so. An operating point, an ac
+analysis and two transients separated by ``reset`` then ran in one deck,
+each starting from IDLE. Icarus still runs the self-checking logic bench.
+
+1.18 No reset edge at the start of a transient
+----------------------------------------------
+
+A transient that starts with rstn already low brings the logic no falling
+edge, and with run low the oscillator gives no clock either, so the
+registers kept the state of the operating point (IDLE) and power-up never
+held x. Under Verilator an input held low from t = 0 was not taken as an
+edge. The module's simulation-only ``initial`` block sets IDLE for the
+operating point and then samples the level of rstn once, 1 ns in, entering
+HOLD if it is low. Synthesis leaves the block out (``make seq`` fails if it
+reaches the elaborated design).
+
+1.19 Output walked during the release at 70 C
+---------------------------------------------
+
+In the first T-switch the out-side switch xs2 shared the gate g of the
+x-side switch, so it closed gradually with the release. The middle node's
+junction leakage (tens of femtoamperes at 70 C) was then drawn through xs1
+from x, and out walked up by about 70 mV during TRACK (power-up deck, tt,
+70 C, restore driven by PWL levels). xs2 is now driven by active, fully on
+through HOLD and TRACK, so that leakage is drawn from out, and xs1 alone
+sets the tracking conductance.
+
+1.20 Operating-point offset at 0 C
+----------------------------------
+
+At 0 C the channel's operating point puts out above ref: 0.630 V at
+ss_1v6_0c and 0.621 V at ff_2v0_70c's process and supply at 0 C (power-up
+deck, restore driven by PWL levels, schematic bias). After power-up the
+restore leaves out 28 and 19 mV below those operating points at 0.35 s, that
+is near ref. The pair carries too little current at 0 C to hold x, and xs1's
+zero-bias junction from x to its well, held at ref, multiplies the OTA's
+offset by about 1 + R_pair/R_junction. The offset row (tt, 27 and 70 C)
+does not see it. The drawn restore's leakage row will judge the junction.
+
+1.21 Window latch on its balance point
+--------------------------------------
+
+The window's first latch was ratioed: a set and a reset device against a
+keeper of L = 10 um. When inside fell within one 50 us time step, ngspice
+landed held on the latch's balance point (0.69 V, 1.4 uA through both
+inverters), and the trapezoidal rule held it there for the rest of the run,
+so over rose at the inner threshold. With a 5 us step the same netlist
+switched correctly. A latch of two static NOR gates failed the same way in
+one of 30 mismatch samples at ss_1v6_0c: the floating nodes of the series
+PMOS stacks let ngspice settle the latch in its other state within one
+step. The kept latch is two NOR gates of the comparators' kind, NMOS inputs
+against a unit load of about 1 nA, in which no node floats in any state:
+over 30 samples at ss_1v6_0c the trip thresholds read 357.6 to 401.7 mV and
+the release thresholds 110.5 to 141.0 mV from ref (window bench).
+
+Runs outside signoff disagreed with signoff's own by 65 mV on the same
+deck. signoff writes a .spiceinit with ngbehavior=hsa, which the kit's
+models need; a debugging run must use it (SPICE_USERINIT_DIR set to the
+run's spice folder).
+
+1.22 Simulation time of the oscillator
+--------------------------------------
+
+With the window and the oscillator in the channel, a 0.22 s transient from
+power-up took 177 s against 27 s without the oscillator (tt, 70 C, 20 us
+steps, rusage of a copy of the swing deck): each of its edges cost about 36
+time points and 200 Newton iterations of the whole channel, and the window
+doubled the cost of each iteration. The overload bench's four steps and its
+quiet run took more than signoff's 30 minutes. Making the ramp reset
+current-limited, isolating the oscillator's bias and the Gear method did
+not reduce the count. Two changes were kept: the oscillator runs at about
+2 ms rather than 1 ms, with every count halved (N_h 2, N_t 100, N_q 32,
+and 256 after three repeats), so the hold, release and qualifying times
+are unchanged; and the overload bench runs once, judging recovery against
+the output's mean in the 0.1 s before the first step, with 0.6 s windows.
+
+1.23 Operating point at 0 C with the window (open)
+--------------------------------------------------
+
+With the window in the channel, the operating point at 0 C fails its first
+Newton solution, and then dynamic gmin stepping, true gmin stepping and
+source stepping in turn, before ngspice falls back to a transient
+operating point. In a copy of the swing deck at tt and 0 C the
+non-converging node was the window's outsiden, and ngspice also reported
+convergence problems at the sequencer's rstn bridge. Without the window the
+same deck converged at its first solution, and the window alone on the bias
+core converges within 2 s for any level of out from 0.05 to 1.8 V, so the
+failure comes from the two together. With itl1 = 1000 and itl6 = 200 in the
+configuration's [spice] options the nominal deck converged by gmin stepping
+in about 20 s of CPU, but over 30 mismatch samples of the ac bench at tt
+and 0 C, 16 runs ended with no operating point at all (no figure printed)
+and 14 gave a sound one (4.4 to 4.6 uA, hold low, f_H 4.6 to 4.8 kHz); at
+ss_1v6_0c 13 of 30 had none. The bandwidth rows at 0 C therefore fail on
+these netlists. A .nodeset of out and x at 0.6 V made the nominal deck
+slower. Holding the sequencer's rstn input at 1.8 V, so that no reset can
+reach it while the stepping takes vref low, did not help: sample 13 of the
+ac bench at tt and 0 C still ended with "Transient op failed, timestep too
+small". The cause is open.
+
+1.24 Pseudo-resistor rectification of the 2.5 mV sine
+-----------------------------------------------------
+
+The swing bench at tt gave THD 0.05 to 0.28% and no restore, but the
+output's mean moved by -29.7 mV at 70 C (-1.4 mV at 0 and 27 C) against the
+quiet run. Probes of the well showed it swinging from 0.544 to 0.746 V with
+a mean 43 mV above its quiet level: the out-side device of the pair
+conducts as a junction diode one way and as an MOS diode the other, so it
+pumps charge into the shared well, which the x-side device passes to x.
+The attempts, all on the schematic, with the mean of out over 0.78 to 0.80 s
+less its mean over 0.3 to 0.4 s from a run with the sine alone where the
+swing bench was not run:
+
+- one pair, no balance (swing bench): -29.7 mV at tt and 70 C;
+- two pairs in series, two wells: -15.3 mV at tt and 70 C (sine run only);
+- 6 fF from the well to out: -17.4 mV at tt and 70 C (sine run only);
+- 12 fF from the well to out (kept, swing bench): +3.6 to +3.8 mV at
+  tt_1v8_27c, +2.7, +2.4 and -5.2 mV at ff_2v0_70c (0, 27, 70 C) and +4.8,
+  +4.7 and +13.0 mV at ss_1v6_0c.
+
+The balance moves the mean by about 4 mV a femtofarad at tt and 70 C, and
+the corners need different values, so no single capacitor meets the row
+at ss_1v6_0c and ff_2v0_70c at 70 C together. signal_shift stays in
+signoff/pending with the kept figures. THD (input_range) and the restore
+count (swing_restores) are met at every point run.
+
+1.25 Bench errors met while joining the restore
+-----------------------------------------------
+
+- The startup and wake benches read hold and track at their operating
+  point without saving them, so every run voided itself; both save lines
+  now hold v(xdut.hold) and v(xdut.track) (v(xramp.*) in startup).
+- The first one-run overload bench called max() on a vector, which
+  ngspice's control language does not have (vecmax), and echoed indexed
+  vectors such as $&restores[0], which it cannot expand; each figure is
+  now copied to a scalar first.
+- The window and clock benches first left their block's netlist to the
+  configuration's cells, but signoff writes only the cells that a deck
+  instantiates, and these blocks are parts of rubias_restore, so each deck
+  includes its own block's netlist.

@@ -21,16 +21,23 @@ corner from the simulated gm of the input pair.
 
 ```
                                   rubias
-             +-----------------------------------------------------------+
-  in  -------+--| Cin |--+-- x ---------------- inn                      |
-             |           +--| Cf |----------+                            |
-             |           +--[pseudo-R]------+    rubias_ota       out ---+--- out
-  ref -------+---------------------------------- inp  (folded     |      |
-             |                                        cascode)    CL     |
-             |     rubias_bias (drawn)                  ^                |
-             |     VTH0 reference + start-up            | tail vbpc      |
-             |     + tail-bias generator ---------------+ vbn vbnc       |
-             +-----------------------------------------------------------+
+             +-----------------------------------------------------------------+
+  in  -------+--| Cin |--+-- x --------------------- inn                       |
+             |           +--| Cf |----------+                                   |
+             |           +--[pseudo-R]------+   rubias_ota           out ------+--- out
+  ref -------+------------------------------------ inp  (folded       |        |
+             |                                          cascode)      CL       |
+             |     rubias_bias (drawn)                    ^                    |
+  en  -------+---> VTH0 reference + start-up              | tail vbpc          |
+             |     + tail-bias generator -----------------+ vbn vbnc           |
+             |              | vref vbpc vbn                                    |
+             |              v                                                  |
+             |     rubias_restore: T-switch x<->out, tracking release,         |
+             |     window on out, gated oscillator, en buffer, ready           |
+             |        | rstn clk over        ^ hold track run                  |
+             |        v                      |                                 |
+             |     rubias_seq (SystemVerilog, co-simulated through d_cosim)    |
+             +-----------------------------------------------------------------+
 ```
 
 The reference is the beta-multiplier of "A Voltage Reference Circuit for
@@ -52,7 +59,17 @@ subcircuit in netlist/.
 | bias core | rubias_bias | vdd vss en vref tail vbpc vbn vbnc |
 | OTA | rubias_ota | vdd vss inp inn out tail vbpc vbn vbnc |
 | feedback network | rubias_feedback | vss in inn out |
+| restore (analog part) | rubias_restore | vdd vss en ref inn out vref vbpc vbn hold track run rstn clk over |
+| output window | rubias_window | vdd vss sleep ref out vbpc over |
+| gated oscillator | rubias_clock | vdd vss sleep run vref vbpc vbn clk |
+| restore sequencer | rubias_seq (rtl/rubias_seq.sv; netlist/rubias_seq.spice is its d_cosim view) | vdd vss rstn clk over hold track run |
 | channel | rubias | vdd vss en in ref out |
+
+The restore's ports differ from the plan's table by vref and vbn: vref
+tells the ready detector that the reference is up and is the oscillator's
+threshold, and vbn sets the oscillator's ramp and comparator currents as a
+count of unit fingers. The window and the oscillator are subcircuits of the
+restore, each in its own file.
 
 ### 1.1 Bias core and matching
 
@@ -88,60 +105,105 @@ stay schematic with estimated wire loads.
 ### 1.2 Power-down
 
 en is a 1.8 V logic input from the chip, high for recording and low for
-power-down, and must never float. It drives only an inverter of pfet_01v8
-and nfet_01v8 inside the bias core, whose pfet stays off with its gate at
-1.8 V and vdd at 2.0 V. With en low, the start-up's kick opens through a
+power-down, and must never float. It drives only two inverters of
+pfet_01v8 and nfet_01v8, one in the bias core and one in the restore, whose
+pfet stays off with its gate at 1.8 V and vdd at 2.0 V. With en low, the start-up's kick opens through a
 series NMOS, ns is preset to vdd, vref, n1 and na are clamped to vss, vbp
 and vbpc to vdd, and vbn and vbnc to vss, so every branch of the channel is
 off. out is undefined while en is low. When en rises the clamps and the
-kick release together and the reference starts as at power-up. The figures
-below are from `signoff sim signoff/rubias.toml` with the extracted core.
+kick release together and the reference starts as at power-up, and the
+restore passes through HOLD and TRACK once vref is up. The figures below
+are single `signoff sim signoff/rubias.toml` runs at tt_1v8_27c with the
+extracted core and the schematic restore (datasheet, run S1).
 
 | mode | figure | tt_1v8_27c |
 |---|---|---|
-| en low | supply current (shutdown bench) | 15.6 pA |
-| en rising | vref within 1%, worst of three wakes (wake bench) | 30.2 us |
-| en rising | 100 Hz gain 30 to 50 ms after the last rise (wake bench) | 39.97 dB |
+| en low | supply current (shutdown bench) | 30.4 pA |
+| en rising | vref within 1%, worst of three wakes (wake bench) | 33.5 us |
+| en rising | 100 Hz gain 30 to 50 ms after the last rise (wake bench) | 39.87 dB |
 
-The shutdown and wake rows met their limits at every corner in a whole
-`signoff run signoff/rubias.toml` on the netlists of commit 470ca47.
+Before the window and the oscillator joined the channel, the shutdown and
+wake rows met their limits at every corner in a whole `signoff run
+signoff/rubias.toml` on the netlists of commit 470ca47 (15.6 pA, 30.2 us,
+39.97 dB at tt).
 
-### 1.3 Pseudo-resistor and power-up
+### 1.3 Pseudo-resistor
 
 The pseudo-resistor is one back-to-back pair of minimum pfet_01v8 devices
 whose shared n-well sits on their common source. The lower corner f_L runs
-from below 1 mHz at 0 C to about 2.6 Hz at 70 C. Note that most of the
-conductance from x to out is junction conductance at zero bias, not channel
-conductance. At ff_2v0_70c the pair's drain junctions give 0.98 pS and the
-reset switch's drain junction (x to its p-well on out) another 1.86 pS,
-against 0.05 pS of channel conductance, so the reset switch sets about two
-thirds of f_L (model bench). ngspice's default gmin would cap the
-resistance near 1e12 Ohm, so every deck runs with gmin = 1e-18 from the
-configuration's [spice] options. The well's junction to the substrate is in rubias_feedback
-as the kit's n-well diode (5.0 um2, 9.6 um of edge). Its leakage is drawn from
-out and raises the output offset at 70 C. The kit's combined library has no
+from below 1 mHz at 0 C to a few hertz at 70 C, and most of the conductance
+from x to out is junction conductance at zero bias, not channel
+conductance. ngspice's default gmin would cap the resistance near 1e12 Ohm,
+so every deck runs with gmin = 1e-18 from the configuration's [spice]
+options. The well's junction to the substrate is in rubias_feedback as the
+kit's n-well diode (5.0 um2, 9.6 um of edge). Its leakage is drawn from out
+and raises the output offset at 70 C. The kit's combined library has no
 card for that diode, so models/ps2nw_mult.spice sets its two junction
-multipliers to the tt values, which scale only its capacitance.
+multipliers to the tt values, which scale only its capacitance. A 12 fF
+MIM unit from the well to out makes the well follow out by a little over
+half, so that the pair's two devices share the output swing: with the well
+held only by its capacitance to vss, a 2.5 mV sine at 70 C moved the
+output's mean by -30 mV. The balance does not hold at every corner (section
+2, signal_shift).
 
-The pair passes too little current to charge Cin after power-up, so
-rubias_ota holds a power-up reset. An NMOS switch, in an isolated p-well tied
-to out inside a deep n-well on out, holds x on out while the bias settles.
-A timer charged from a scaled copy of the bias fires about 100 us after
-power-up. The switch then releases through a tracking diode that discharges
-its gate into out with a current falling as 1/t, so its resistance across
-Cf grows with time and the electrode's own relaxation bleeds away. A late
-timer (two pfet_01v8_hvt on the load gate charging 1 pF) turns the switch
-fully off 0.1 to 0.2 s after power-up. Every node of the reset is held by a
-conducting device in DC, and the reset draws no static current. The switch
-devices are the only NMOS whose bodies are not on vss, and the late timer
-is the only place where pfet_01v8 and pfet_01v8_hvt are used.
+### 1.4 Restore and sequencer
+
+The pair passes too little current to charge Cin after power-up or to bring
+the output back from an electrode step, so rubias_restore holds and
+releases x, and rubias_seq, the channel's only logic, times it by counting
+cycles of a gated oscillator.
+
+- T-switch. xs1 (x to mid, in its own p-well on mid) and xs2 (mid to out,
+  in the substrate) hold x on out; while idle, xs3 ties mid to ref, so xs1
+  sees only x - ref and no junction from x is biased by the swing.
+- Tracking release. After HOLD the gate of xs1 discharges into out through
+  a diode xdr with a current falling as 1/t, which xs1 copies, so the
+  switch's time constant across Cf grows with time and the electrode's
+  47 ms relaxation bleeds away instead of being frozen on Cf.
+- Window. rubias_window compares out with ref through subthreshold
+  source-follower chains in steps of n*UT*ln(K), which track temperature
+  as the thresholds should. over rises beyond about ref +- 0.38 V and falls
+  within about ref +- 0.13 V, and the window draws nothing from ref.
+- Oscillator. rubias_clock ramps two 1 pF MIM capacitors in turn on
+  I_P/256 up to vref, a period of about 2 ms, and runs only while run is
+  high.
+- Sequencer. rtl/rubias_seq.sv has four states, with run = hold or track
+  or qualify or over:
+
+| state | hold | track | run | left when |
+|---|---|---|---|---|
+| IDLE | 0 | 0 | over | over is high at a clock edge (to QUALIFY) |
+| QUALIFY | 0 | 0 | 1 | over falls (to IDLE), or N_q = 32 cycles pass (to HOLD; 256 after three restores in a row) |
+| HOLD | 1 | 0 | 1 | N_h = 2 cycles pass (to TRACK) |
+| TRACK | 0 | 1 | 1 | N_t = 100 cycles pass (to IDLE), or over is high (to QUALIFY) |
+
+`make seq` synthesises the module to 97 sky130_fd_sc_hd cells of 782 um2
+in all, with no latch, through the OpenROAD flow's Yosys step (run on the
+netlists of the commit that carries this sentence).
+
+rstn is en AND ready, where ready rises once vref is up, so the channel
+passes through HOLD and TRACK after every power-up and every rise of en,
+whether en rose before or after the supply. With en low, sleep clamps the
+window's and the oscillator's bias, holds over and clk low and resets the
+sequencer into HOLD. At an operating point the simulation view is in IDLE.
+The oscillator's period of 2 ms, rather than the plan's 1 ms with twice
+the counts, gives the same hold, release and qualifying times with half the
+edges that every transient of the channel must resolve (Rubias design
+failures, section 1.22).
 
 ## 2 Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the figures
 that an integrator needs, with their plots, the model's comparison with the
-transistors, the lower corner, the power-up residual and the area. The table
-below is its table of the specification's rows. Unless noted, every figure
+transistors, the lower corner, the restore and the area. The table
+below is its table of the specification's rows as signed off before the
+restore replaced the reset inside rubias_ota; it has not been rerun on the
+current netlists, and no whole `signoff run` of them has completed. Single
+`signoff sim` runs of the current netlists at tt_1v8_27c (datasheet,
+section 7, run S1) gave 39.90 dB of gain, 3.96 uVrms of noise, 70.0 dB of
+supply rejection, 8.55 uW, 39.85 dB of transient gain, 89.8 deg of phase
+margin and 41.8 us of reference settling, and the restore's rows as listed
+in the datasheet's section 7. Unless noted, every figure
 comes from `signoff run --release signoff/rubias.toml` on commit f68afb7
 (R1), which ended in SIGNOFF PASS. Its benches simulate the extracted bias
 core with the OTA and the feedback network as schematics, and signoff's own
@@ -174,7 +236,11 @@ supply and temperature crossings that the sign-off corners leave out, with
 the saturation margins of the core's devices (`make crossing`, in
 doc/crossing.rst). A row that misses, or a part of the specification that is
 not built, stands in signoff/pending with its figure and reason, and CI
-prints that list. It is empty, because every row is met.
+prints that list. It holds signal_shift, missed at 70 C at ss_1v6_0c and
+ff_2v0_70c after four recorded attempts (Rubias design failures, section 1.24),
+the rows read from an operating point at 0 C, which fails in about half of
+the runs since the window joined the channel (section 1.23 there), and the
+three blocks not drawn yet.
 
 ## 3 Use
 
@@ -185,19 +251,27 @@ Two commands do the whole set-up on a fresh machine and run the work.
 | `make run` | the channel's transient at tt_1v8_27c, printing its 100 Hz gain (gain_tran_db) and supply power (power_uw) |
 | `make test` | pytest of the measurement, model and layout code, `make layout`, then `signoff run` on every configuration in signoff/ |
 
+`.ci/run` checks the tools, then runs these two commands and prints
+signoff/pending. On the current netlists it has not been run to the end:
+the window and the oscillator made every transient of the channel several
+times slower (Rubias design failures, sections 1.22 and 1.23), and a whole
+`signoff run signoff/rubias.toml` had finished 76 of the ac bench's 279 runs after half
+an hour on 8 cores, far from the 10 minutes that CI should take.
+
 The targets below are run by hand. Each writes only under build/, except the
 recorded runs, which rewrite their file in doc/.
 
 | command | what it does |
 |---|---|
 | `make layout` | build/gds/rubias_bias.gds from layout/rubias_bias.py |
+| `make seq` | build/rubias_seq_cosim.so, the Verilator model that the sequencer's d_cosim view loads, then the module's Yosys synthesis to sky130_fd_sc_hd through the OpenROAD flow, printing cells and area and failing on a latch |
 | `make gmid` | gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, ss and ff |
 | `make sizes` | device sizes of the OTA and tail-bias generator from those tables |
 | `make vref-sweep` | I_P, VREF and the overdrive of MR1 over 0 to 70 C |
 | `make mismatch-budget` | each core device's share of the tail current's sigma |
 | `make crossing` | the shortest benches at the supply and temperature crossings (doc/crossing.rst) |
-| `make mismatch` | 30 fixed-seed samples of the bias, startup, ac and offset benches (doc/mismatch.rst) |
-| `make powerup` | the output residual 50 ms, 1 s and 2 s after power-up |
+| `make mismatch` | 30 fixed-seed samples of the bias, startup, ac, offset, swing, overload, window and clock benches (doc/mismatch.rst) |
+| `make powerup` | the output residual 50 ms, 0.35 s, 1 s and 2 s after power-up |
 | `make plots` | the datasheet's plots in doc/plots/, from fresh `signoff sim` runs |
 | `make model-check` | the model bench at tt_1v8_27c, failing unless the model's gain is 40 dB within 0.5 dB |
 
@@ -212,6 +286,9 @@ target calls, installs the Python packages of requirements.txt.
 | signoff | the sign-off command, which runs the benches at every corner, checks and extracts the drawn core, and judges the figures against the locked limits |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the drawn core, run by signoff |
 | python3 | sizing scripts, measurement code, the channel model and the layout script, with numpy, spicelib, gdstk and pytest, and matplotlib for the plots |
+| Verilator 5 | the sequencer's model for ngspice's d_cosim, built by ngspice's vlnggen script (`make`, any target that simulates the channel) |
+| Icarus Verilog 13 | the sequencer's self-checking logic bench (seq bench) |
+| Yosys and the OpenROAD flow ($FLOW_HOME) | the sequencer's synthesis to sky130_fd_sc_hd (`make seq`) |
 
 Raw files are read with spicelib (`RawRead` in its ngspice dialect) rather
 than a parser of the project's own. Because spicelib accepts a text file
