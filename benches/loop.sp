@@ -28,20 +28,32 @@ xseq   vdd  vss  rstn clk  over hold track run  rubias_seq
 cload  out  vss  1p
 iinj   0    out  dc 0 ac 1
 
+* ngspice's ac analysis solves its own operating point, so the deck runs
+* ac alone and reads the DC state from the plot that keepopinfo keeps.
+.options keepopinfo
+
 .control
-op
-let hold_v = v(hold)
-let track_v = v(track)
+ac dec 40 1 10meg
+let hold_v = op1.v(hold)
+let track_v = op1.v(track)
 echo "hold_v = $&hold_v"
 echo "track_v = $&track_v"
+let over_v = op1.v(over)
+let rstn_v = op1.v(rstn)
+echo "over_v = $&over_v"
+echo "rstn_v = $&rstn_v"
+let xerr_mv = (op1.v(x) - op1.v(ref)) * 1000
+echo "xerr_mv = $&xerr_mv"
 
 * A sequencer left in hold or track shorts Cf, so the run is voided.
-let valid = (hold_v lt 0.9) * (track_v lt 0.9)
+* The operating point is the first analog solution, with the logic at its
+* initial IDLE (noopalter in the configuration): the window's over low and
+* rstn high confirm that the logic would stay there, and x within 20 mV of
+* ref confirms a closed loop.
+let valid = (hold_v lt 0.9) * (track_v lt 0.9) * (over_v lt 0.9) * (rstn_v gt 0.9) * (abs(xerr_mv) lt 20)
 if valid = 0
-  echo "Error: hold $&hold_v V, track $&track_v V at the operating point"
+  echo "Error: hold $&hold_v V, track $&track_v V, over $&over_v V, rstn $&rstn_v V, x - ref $&xerr_mv mV at the operating point"
 else
-
-ac dec 40 1 10meg
 
 * current injection: T = -i_ota / i_feedback, with i_feedback = 1 + i_ota
 let loop = -i(vprobe) / (1 + i(vprobe))

@@ -30,7 +30,9 @@ save v(out) v(in) v(vdd) v(xdut.hold) v(xdut.track)
 let period = 10m
 
 * ---------------------------------------------------------------- with the sine
-tran 20u 0.8 0 20u
+* Steps of at most 50 us give the THD of 20 us within 4%; at 100 us the
+* integration's own distortion showed (Rubias design failures, 1.22).
+tran 20u 0.8 0 50u
 meas tran hold_v find v(xdut.hold) at=0.35
 meas tran track_v find v(xdut.track) at=0.35
 meas tran powerup_hold_v max v(xdut.hold) from=0 to=20m
@@ -68,7 +70,7 @@ let out_peak_mv = fundamental * 1000
 * ---------------------------------------------------------------- without it
 alterparam amp = 0
 reset
-tran 20u 0.8 0 20u
+tran 20u 0.8 0 50u
 meas tran quiet_hold_v find v(xdut.hold) at=0.35
 meas tran quiet_track_v find v(xdut.track) at=0.35
 meas tran mean_quiet avg v(out) from=0.78 to=0.8

@@ -285,10 +285,12 @@ ff_2v0_70c    0.79 mHz  24.7 mHz  2.63 Hz
 
 The figures of this section come from ``signoff sim signoff/rubias.toml
 BENCH --corner CORNER`` runs of the schematic restore with the extracted
-bias core, on the netlists of the commit that carries this section, run
-one bench at a time (run S1). They are not from a whole ``signoff run``,
-which has not completed on these netlists, and the model does not cover
-the restore.
+bias core, run one bench at a time. Run S1 used the netlists of this
+section with the earlier simulator settings (swing at 20 us steps, overload
+at 50 us, ngspice's default charge tolerance); run S2 is the swing and
+overload benches on the commit that carries this section, with the
+configuration's current settings (50 and 150 us, chgtol = 1e-16; Rubias
+design failures, section 1.22). The model does not cover the restore.
 
 7.1 Restore
 -----------
@@ -298,7 +300,9 @@ or to bring the output back after an electrode step, so rubias_restore
 holds x on out and releases it, and rubias_seq counts the time of each
 phase in cycles of a gated oscillator (README, section 1.4). The oscillator
 and the window, each alone on the bias core (clock and window benches,
-the oscillator with the sequencer's 23 fF clock load), give:
+the oscillator with the sequencer's 23 fF clock load), give in run S1
+(run S2's settings at tt_1v8_27c and 27 C: 1.935 ms, 76.0 nA, +385.2 and
+-375.3 mV, +127.5 and -124.5 mV):
 
 ==========  ====  ========  =======  =================  =================
 corner      temp  period    running  trip, + and -      release, + and -
@@ -337,22 +341,24 @@ against the same run without the sine:
 corner and amplitude  temp  THD     mean shift  restores
 ====================  ====  ======  ==========  ========
 tt_1v8_27c, 1 mV      27 C  0.018%  +0.69 mV    0
-tt_1v8_27c, 2.5 mV    0 C   0.073%  +3.82 mV    0
-tt_1v8_27c, 2.5 mV    27 C  0.087%  +3.64 mV    0
-tt_1v8_27c, 2.5 mV    70 C  0.199%  +3.63 mV    0
+tt_1v8_27c, 2.5 mV    0 C   0.076%  +3.84 mV    0
+tt_1v8_27c, 2.5 mV    27 C  0.089%  +3.66 mV    0
+tt_1v8_27c, 2.5 mV    70 C  0.201%  +3.65 mV    0
 tt_1v8_27c, 4 mV      27 C  2.32%   +5.21 mV    0
-ss_1v6_0c, 2.5 mV     0 C   0.078%  +4.79 mV    0
-ss_1v6_0c, 2.5 mV     27 C  0.087%  +4.74 mV    0
-ss_1v6_0c, 2.5 mV     70 C  0.183%  +13.04 mV   0
-ff_2v0_70c, 2.5 mV    0 C   0.068%  +2.67 mV    0
-ff_2v0_70c, 2.5 mV    27 C  0.085%  +2.38 mV    0
-ff_2v0_70c, 2.5 mV    70 C  0.218%  -5.20 mV    0
+ss_1v6_0c, 2.5 mV     0 C   0.081%  +4.82 mV    0
+ss_1v6_0c, 2.5 mV     27 C  0.088%  +4.75 mV    0
+ss_1v6_0c, 2.5 mV     70 C  0.184%  +13.06 mV   0
+ff_2v0_70c, 2.5 mV    0 C   0.069%  +2.71 mV    0
+ff_2v0_70c, 2.5 mV    27 C  0.088%  +2.38 mV    0
+ff_2v0_70c, 2.5 mV    70 C  0.219%  -5.22 mV    0
 ====================  ====  ======  ==========  ========
 
 At 4 mV the output's peaks (388 mV from ref) reach the window's trip
 threshold, but out passes back through the release band every half period,
-so QUALIFY never completes and no restore fires. The 1 and 4 mV points ran
-at tt_1v8_27c and 27 C only. The mean shift at 70 C misses the
+so QUALIFY never completes and no restore fires. The 2.5 mV rows come from
+run S2; the 1 and 4 mV points ran at tt_1v8_27c and 27 C only, in run S1,
+with 20 us steps and ngspice's default charge tolerance, where the 2.5 mV
+points read within 0.01% of THD and 0.05 mV of shift of S2's. The mean shift at 70 C misses the
 signal_shift row at ss_1v6_0c and ff_2v0_70c: the pseudo-resistor
 rectifies the output swing (Rubias design failures, section 1.24).
 
@@ -376,10 +382,14 @@ from ref over the three temperatures.
 ==========  =======  =======  =======  ========
 corner      0 C      27 C     70 C     from ref
 ==========  =======  =======  =======  ========
-tt_1v8_27c  65.5 ms  65.4 ms  68.2 ms  34.0 pA
-ss_1v6_0c   74.9 ms  77.1 ms  77.6 ms  31.7 pA
-ff_2v0_70c  54.0 ms  53.7 ms  53.7 ms  36.2 pA
+tt_1v8_27c  61.6 ms  62.3 ms  73.0 ms  34.1 pA
+ss_1v6_0c   77.6 ms  75.6 ms  75.7 ms  31.5 pA
+ff_2v0_70c  53.0 ms  51.9 ms  52.6 ms  36.4 pA
 ==========  =======  =======  =======  ========
+
+These are from run S2. The 10 mV steps and the planted fault below ran in
+run S1, with 50 us steps, where the table read 65.5, 65.4 and 68.2 ms at
+tt_1v8_27c.
 
 The same bench with 10 mV steps (tt_1v8_27c, 27 C) saturated the output on
 each step, fired one restore each, and recovered within 62 to 64 ms, with

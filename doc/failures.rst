@@ -452,29 +452,94 @@ and 256 after three repeats), so the hold, release and qualifying times
 are unchanged; and the overload bench runs once, judging recovery against
 the output's mean in the 0.1 s before the first step, with 0.6 s windows.
 
-1.23 Operating point at 0 C with the window (open)
---------------------------------------------------
+Even so, the overload bench's three runs at tt took 20 to 40 minutes each
+with the time step capped at 50 us, next to signoff's 30-minute limit, and
+the swing bench's took several minutes at 20 us. The caps were raised, and
+each raise was compared with the smaller cap on the same bench (signoff sim
+at tt_1v8_27c, 0, 27 and 70 C, schematic):
 
-With the window in the channel, the operating point at 0 C fails its first
+- swing at 50 us: THD 0.076, 0.089 and 0.201% against 0.073, 0.087 and
+  0.199% at 20 us, shift and restore count unchanged; kept. At 100 us the
+  THD rose to 0.134, 0.149 and 0.214%, numerical distortion.
+- overload at 500 us: recovery 60.3, 56.9 and 50.7 ms against 65.5, 65.4
+  and 68.2 ms at 50 us, up to 25% apart; not kept.
+- overload at 150 us: at 70 C the last step (50 mV back to 0) gave no
+  restore and read 600 ms. Its waveform showed the window's latch dropping
+  out in one time step when the trip comparator released, with q and qb
+  swapping while inside was still low; the latch holds its state by static
+  feedback, so that was a numerical event. The latch nodes carry a few
+  femtocoulombs against ngspice's default charge tolerance (chgtol) of
+  1e-14 C, so the step's error control never saw them. With chgtol = 1e-16
+  the same run restored once a step and recovered within 70.3 ms (65 to 71
+  ms over the four steps), and so did a copy with 100 fF on q and qb and
+  the default tolerance.
+
+chgtol = 1e-16 is now in the configuration's options, and the overload
+bench runs at 150 us: 61.6, 62.3 and 73.0 ms at tt (0, 27, 70 C), one
+restore a step, in 775 s for the three runs on a loaded machine. The swing
+bench at 50 us with the new tolerance gave THD 0.076, 0.089 and 0.201% and
+shifts of +3.84, +3.66 and +3.65 mV.
+
+1.23 Operating point at 0 C with the window
+-------------------------------------------
+
+With the window in the channel, the operating point at 0 C failed its first
 Newton solution, and then dynamic gmin stepping, true gmin stepping and
-source stepping in turn, before ngspice falls back to a transient
-operating point. In a copy of the swing deck at tt and 0 C the
-non-converging node was the window's outsiden, and ngspice also reported
-convergence problems at the sequencer's rstn bridge. Without the window the
-same deck converged at its first solution, and the window alone on the bias
-core converges within 2 s for any level of out from 0.05 to 1.8 V, so the
-failure comes from the two together. With itl1 = 1000 and itl6 = 200 in the
-configuration's [spice] options the nominal deck converged by gmin stepping
-in about 20 s of CPU, but over 30 mismatch samples of the ac bench at tt
-and 0 C, 16 runs ended with no operating point at all (no figure printed)
-and 14 gave a sound one (4.4 to 4.6 uA, hold low, f_H 4.6 to 4.8 kHz); at
-ss_1v6_0c 13 of 30 had none. The bandwidth rows at 0 C therefore fail on
-these netlists. A .nodeset of out and x at 0.6 V made the nominal deck
-slower. Holding the sequencer's rstn input at 1.8 V, so that no reset can
-reach it while the stepping takes vref low, did not help: sample 13 of the
-ac bench at tt and 0 C still ended with "Transient op failed, timestep too
-small". The cause is open.
+source stepping in turn, before ngspice fell back to a transient operating
+point. Over 30 mismatch samples of the ac bench at tt and 0 C, 16 runs
+ended with no operating point at all, and 13 of 30 at ss_1v6_0c, so the
+bandwidth rows at 0 C failed. The window alone on the bias core converges
+within 2 s for any level of out from -3 to +5 V, and without the window the
+channel converged, so the failure came from the two together. A .nodeset of
+out and x at 0.6 V, gmin = 1e-15, KLU, noopiter and masking the window's
+over at the logic did not help; gmin = 1e-12 converged at once but to an
+out of 0.92 V, the shunt's doing. Five causes were found, in this order:
 
+- The sequencer's reset. ngspice's stepping takes the bias core, and with
+  it rstn, down and up from one iteration to the next, and the bridge
+  passed every edge to the logic. Holding the bridge's input constant let
+  sample 15 at tt and 0 C converge in 7 s where it had failed. The
+  simulation view now holds the logic's reset high for the first 2 ns and
+  follows rstn after it.
+- A least-width pfet_01v8 of L = 20 um in the ready detector. Sample 13
+  solved to NaN on every node with W = 0.42 um and converged with 0.5 um,
+  the kit hazard met before on an nfet_01v8 of the same size.
+- ngspice's second pass. After the first analog solution the event-driven
+  operating point calls the bridges, and where any output has changed it
+  solves the analog part again: a Newton solution from the last one, and
+  if that fails, all of gmin and source stepping from the start. For
+  sample 10 at ss_1v6_0c the first pass converged and the second failed,
+  145 s in all; with noopalter, which keeps the first pass, it took 20 s,
+  with x within 0.3 uV of the two-pass result and out within 3.3 mV, the
+  spread that the loop's gain puts on the solver's tolerance at x.
+- The transient fallback. With the stepping failing, ngspice's transient
+  operating point, 10 us from zero, "finished successfully" with x near
+  0 V, out anywhere from 0.1 to 1.8 V and 8 to 26 uA of supply, or ran on
+  for a quarter of an hour. The ac bench took such a point for a solution
+  (gain -54 dB). The configuration now turns the fallback off, and the
+  benches that judge an operating point check that x is within 20 mV of
+  ref, besides hold, track, over and rstn.
+- The skipped Newton solution. ngspice's default optran setting also sets
+  noopiter, so every point went straight to gmin stepping, whose 16 decades
+  to 1e-18 S took tens of seconds at 0 C and, depending on the iteration
+  limit a step (itl2) and the step factor, failed on a different few
+  samples each time (itl2 = 500 solved 6 of 9 failed samples and lost one
+  that had solved). With the plain Newton solution tried first, 31 runs
+  of the ac bench at tt and 0 C took 72 s against 16 minutes, and 4 of the
+  60 samples at tt_1v8_27c and ss_1v6_0c failed; with gminfactor = 3 all
+  four solved.
+
+With these settings the whole ac bench (279 runs at the three corners,
+signoff sim, schematic) took about 3 minutes on 8 cores, and 272 runs gave a
+figure. Seven, all at 0 C, still ended without a solution: samples 1 and 28
+at ss_1v6_0c and 2, 11, 18, 20 and 27 at ff_2v0_70c. Each of them solves
+with one of several other step factors or iteration limits, but no single
+setting tried solves every sample: in partial runs of the same bench a
+factor of 5 failed on 7 of 148 runs, and 10 with itl2 = 100 on 3 of 103, on
+other samples. The likely cause, not confirmed, is gmin stepping's path
+through the window's thresholds, which moves with the mismatch. That part
+stays open, and bandwidth_mismatch, which needs every sample, stays in
+signoff/pending.
 1.24 Pseudo-resistor rectification of the 2.5 mV sine
 -----------------------------------------------------
 

@@ -16,10 +16,10 @@ xawn  awake  sleep  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=
 * NMOS on vref against a starved pull-up tells the two apart. The pull-up's
 * gate is vref too, so it is fully on while the reference is down and
 * nearly off once it is up.
-xrd1  rdp1   vref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four longest bins in series keep the settled current to nanoamperes
-xrd2  rdp2   vref   rdp1   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
-xrd3  rdp3   vref   rdp2   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
-xrd4  notrdy vref   rdp3   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+xrd1  rdp1   vref   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four longest bins in series keep the settled current to nanoamperes; 0.5 um wide: at the least width one mismatch sample at 0 C solved to NaN on every node
+xrd2  rdp2   vref   rdp1   vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stack
+xrd3  rdp3   vref   rdp2   vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stack
+xrd4  notrdy vref   rdp3   vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stack
 xrdn  notrdy vref   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wins by orders of magnitude once vref passes 0.5 V
 xryp  ready  notrdy vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
 xryn  ready  notrdy vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width

@@ -9,11 +9,26 @@
 ain   [%vd(clk vss) %vd(rstn vss) %vd(over vss)] [clk_d rstn_d over_d] seq_in
 .model seq_in adc_bridge(in_low=0.8 in_high=0.8)
 
+* ---------------------------------------------------------------- reset at the operating point
+* The channel at rest is at IDLE, which the module's initial block sets for
+* the operating point. ngspice's gmin and source stepping take the bias
+* core, and with it rstn, down and up from one iteration to the next, and
+* every edge that reached the logic at time 0 kept the solution from
+* converging: about half of the mismatch samples at 0 C ended with no
+* operating point (Rubias design failures, 1.23). So the logic's reset is
+* held high while the operating point is solved and follows rstn from 2 ns
+* on, where a level held low since the start reaches it as a falling edge.
+* This source is of the simulation view only.
+vopn  opn    vss  pwl(0 1.8 1n 1.8 2n 0)
+aopn  [%vd(opn vss)] [opn_d] seq_in
+aor   [rstn_d opn_d] rstq_d seq_or
+.model seq_or d_or
+
 * ---------------------------------------------------------------- logic
 * The Verilator model of rtl/rubias_seq_cosim.v takes one vector each way,
 * most significant bit first. Icarus's d_cosim runs only one analysis in an
 * ngspice session, which an operating point followed by ac already breaks.
-aseq  [clk_d rstn_d over_d] [hold_d track_d run_d] seq_logic
+aseq  [clk_d rstq_d over_d] [hold_d track_d run_d] seq_logic
 .model seq_logic d_cosim simulation="$ROOT/build/rubias_seq_cosim.so"
 
 * ---------------------------------------------------------------- output bridges
