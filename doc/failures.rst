@@ -529,17 +529,23 @@ out of 0.92 V, the shunt's doing. Five causes were found, in this order:
   60 samples at tt_1v8_27c and ss_1v6_0c failed; with gminfactor = 3 all
   four solved.
 
-With these settings the whole ac bench (279 runs at the three corners,
-signoff sim, schematic) took about 3 minutes on 8 cores, and 272 runs gave a
-figure. Seven, all at 0 C, still ended without a solution: samples 1 and 28
-at ss_1v6_0c and 2, 11, 18, 20 and 27 at ff_2v0_70c. Each of them solves
-with one of several other step factors or iteration limits, but no single
-setting tried solves every sample: in partial runs of the same bench a
-factor of 5 failed on 7 of 148 runs, and 10 with itl2 = 100 on 3 of 103, on
-other samples. The likely cause, not confirmed, is gmin stepping's path
+With these settings and a factor of 3 the whole ac bench (279 runs at the
+three corners, signoff sim, schematic) took about 3 minutes on 8 cores, and
+272 runs gave a figure; seven, all at 0 C, had no solution. Each of them
+solves with one of several other step factors or iteration limits, but no
+single setting tried solves every point: in the first whole CI run on
+these settings (commit 3d30af0) the wake bench's operating point at
+ss_1v6_0c, which every other setting tried solves, failed with 3; partial
+runs of the ac bench with a factor of 5 failed on 7 of 148 runs, and with
+10 and itl2 = 100 on 3 of 103, on other samples. A factor of 1.5 is kept:
+4 of the ac bench's 279 runs (sample 28 at tt_1v8_27c, 3 and 27 at
+ss_1v6_0c, 30 at ff_2v0_70c, all at 0 C) have no solution, and the wake,
+startup, shutdown, channel, noise, psrr, loop and offset benches solve at
+every corner. The likely cause, not confirmed, is gmin stepping's path
 through the window's thresholds, which moves with the mismatch. That part
 stays open, and bandwidth_mismatch, which needs every sample, stays in
 signoff/pending.
+
 1.24 Pseudo-resistor rectification of the 2.5 mV sine
 -----------------------------------------------------
 
