@@ -108,6 +108,11 @@ rloop  error slow 1 noisy=0
 cloop  slow  0   {LOOP_CAP_F:g}
 einp   inp  ref  slow 0    1
 
+* The loop's controlled sources are unbounded, so the operating point also
+* has a solution with out at a rail and inp far outside the supply, which
+* ngspice once found at ff_2v0_70c; the nodeset starts it at the intended one.
+.nodeset v(out)={REFERENCE_V} v(inp)={REFERENCE_V} v(slow)=0
+
 .control
 op
 let supply_ua = -i(vdd) * 1e6
