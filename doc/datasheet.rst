@@ -102,28 +102,29 @@ idle switch, which rises steeply with temperature.
 5 Electrical characteristics
 ============================
 
-The table below holds every row of the specification. Each figure is marked
-by its source:
+The table below holds the specification's rows on the amplifier; the
+restore's are in section 7. Each figure is marked by its source:
 
 - extracted: transistor simulation with the extracted bias core and the
-  amplifier and feedback network as schematics,
+  other blocks as schematics (the amplifier and feedback network before
+  the restore, in R1 to R5; with the restore, in R6), or of the extracted
+  core alone (R2),
 - schematic: transistor simulation with every block as a schematic,
 - model: the Python model of section 8, fed by block simulations at the
   same corner.
 
-Unless noted, the figures come from ``signoff run --release
-signoff/rubias.toml`` on commit f68afb7 (run R1), which ended in SIGNOFF
-PASS. That commit predates the restore of section 7, which replaced the
-reset inside the amplifier and added the window, the oscillator and the
-balance capacitor; the table has not been rerun on these netlists. At
-tt_1v8_27c the benches gave, on them (run S1 of section 7): gain 39.90 dB,
-noise 3.96 uVrms, supply rejection 70.0 dB, power 8.55 uW, transient gain
-39.85 dB, phase margin 89.8 deg, reference settling 41.8 us, model
-bandwidth error 0.91% and model noise error 0.05 dB. Signoff's own table marks every row of this configuration
-"schematic", because the configuration is of kind models, although its
-benches simulate the extracted bias core. The worst figure is taken over
-the three sign-off corners and, where the row asks for them, over 0, 27 and
-70 C. Mismatch figures are over 30 fixed-seed samples.
+Unless noted, the figures come from the ``signoff run
+signoff/rubias.toml`` of ``.ci/run`` on a clean clone of commit c9e7c97
+(run R6), which simulates the extracted bias core with the amplifier, the
+feedback network and the restore as schematics. Its verdict was SIGNOFF
+OPEN: every failed item is in signoff/pending, namely signal_shift (section
+7.2) and bandwidth_mismatch, whose 3 sigma was not computed because 4 of the
+ac bench's 279 runs, all at 0 C, ended with no operating point (Rubias
+design failures, section 1.23). Signoff's own table marks every row of this
+configuration "schematic", because the configuration is of kind models,
+although its benches simulate the extracted bias core. The worst figure is
+taken over the three sign-off corners and, where the row asks for them,
+over 0, 27 and 70 C. Mismatch figures are over 30 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -137,73 +138,72 @@ the three sign-off corners and, where the row asks for them, over 0, 27 and
      - source, run
    * - tail current, process spread at 27 C and 1.8 V
      - within 20%
-     - 2.013 uA
+     - 2.014 uA
      - 3.2% (1.949 uA at ss_1v6_0c, 2.079 uA at ff_2v0_70c)
      - sigma/mean 2.10% at tt
-     - extracted, R1
+     - extracted, R6
    * - tail current, process and 0 to 70 C (stretch)
      - within 10%
-     - 2.013 uA
+     - 2.014 uA
      - 7.4% (1.896 uA at ss_1v6_0c and 0 C, 2.162 uA at ff_2v0_70c and 70 C)
      -
-     - extracted, R1
+     - extracted, R6
    * - upper -3 dB bandwidth
      - 3 to 8 kHz
-     - 4.74 kHz
-     - 4.00 kHz at ss_1v6_0c and 70 C, highest 5.62 kHz at ff_2v0_70c
+     - 4.69 kHz
+     - 3.99 kHz at ss_1v6_0c and 70 C, highest 5.55 kHz at ff_2v0_70c
        and 0 C
-     - 3 sigma band 4.44 to 5.01 kHz at tt, widest 3.76 kHz (ss_1v6_0c,
-       70 C) to 5.93 kHz (ff_2v0_70c, 0 C)
-     - extracted, R1
+     - not measured in R6 (see above); 3 sigma band 4.44 to 5.01 kHz at
+       tt in R1, before the restore
+     - extracted, R6
    * - gain at 100 Hz
      - 39.5 to 40.5 dB
-     - 39.94 dB
-     - 39.94 dB at ss_1v6_0c
+     - 39.90 dB
+     - 39.90 dB at ss_1v6_0c
      - sigma 0.004 dB at tt (R3)
-     - extracted, R1
+     - extracted, R6
    * - input-referred noise, 1 Hz to 1 kHz, from .noise
      - below 8 uVrms
-     - 3.47 uVrms
-     - 3.54 uVrms at ff_2v0_70c, about 4.1 uVrms with the junction noise
-       that .noise omits (model, section 8.3)
+     - 3.96 uVrms
+     - 4.02 uVrms at ff_2v0_70c
      -
-     - extracted, R1
+     - extracted, R6
    * - output offset from ref
      - within 20 mV at 3 sigma, tt
-     - -1.36 to 3.01 mV at 3 sigma
+     - -3.65 to 9.91 mV at 3 sigma
      - tt only
      - 30 samples
-     - extracted, R1
+     - extracted, R6
    * - supply rejection at 100 Hz, input-referred
      - at least 40 dB
-     - 69.1 dB
-     - 68.3 dB at ff_2v0_70c
+     - 70.0 dB
+     - 69.0 dB at ff_2v0_70c
      -
-     - extracted, R1
+     - extracted, R6
    * - supply power
      - below 20 uW at tt
-     - 8.37 uW
+     - 8.56 uW
      - tt only
      -
-     - extracted, R1
+     - extracted, R6
    * - gain in transient, 1 mV at 100 Hz
      - 39.5 to 40.5 dB
-     - 39.88 dB
-     - 39.82 dB at ss_1v6_0c
+     - 39.85 dB
+     - 39.76 dB at ff_2v0_70c
      -
-     - extracted, R1
+     - extracted, R6
    * - phase margin with load
      - at least 55 deg
-     - 90.2 deg
-     - 90.2 deg at tt_1v8_27c
+     - 89.8 deg
+     - 89.7 deg at ff_2v0_70c
      -
-     - extracted, R1
+     - extracted, R6
    * - reference settling after a 10 us supply ramp, in the channel
      - within 200 us
-     - 40.5 us
-     - 41.9 us at ff_2v0_70c
+     - 42.1 us
+     - 43.2 us at ff_2v0_70c
      -
-     - extracted, R1
+     - extracted, R6
    * - reference settling, bias core alone
      - within 200 us
      - 34.5 us
@@ -212,16 +212,23 @@ the three sign-off corners and, where the row asks for them, over 0, 27 and
      - extracted, R2
    * - model against transistors, upper bandwidth
      - within 15%
-     - 0.39%
-     - 0.39% at tt_1v8_27c
+     - 0.91%
+     - 0.93% at ss_1v6_0c
      -
-     - model, R1
+     - model, R6
    * - model against .noise, integrated noise (stretch)
      - within 1 dB
-     - 0.06 dB
-     - 0.07 dB at ff_2v0_70c
+     - 0.05 dB
+     - 0.05 dB at ff_2v0_70c
      -
-     - model, R1
+     - model, R6
+
+The restore's rows (input_range, signal_shift, overload_recovery,
+swing_restores, ref_draw, the power-down and wake rows and the sequencer's)
+are in section 7. The offset's 3 sigma grew from -1.36 to 3.01 mV in R1 to
+-3.65 to 9.91 mV (mean 3.1 mV, sigma 2.3 mV). The cause has not been
+separated; the restore's switches on x and the 12 fF balance capacitor on
+the pseudo-resistor's well are what changed at x since R1.
 
 The runs named in the table are listed below.
 
@@ -233,6 +240,7 @@ R2     ``signoff run --release signoff/rubias_bias.toml``, commit f68afb7
 R3     ``make mismatch``, commit 3f006c0
 R4     ``make powerup``, schematic, commit 414c99d
 R5     ``make plots``, commit 03e00e7
+R6     ``.ci/run`` (``signoff run signoff/rubias.toml``), commit c9e7c97
 =====  ======================================================================
 
 5.1 Upper corner and tail current over temperature

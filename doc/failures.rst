@@ -541,7 +541,12 @@ runs of the ac bench with a factor of 5 failed on 7 of 148 runs, and with
 4 of the ac bench's 279 runs (sample 28 at tt_1v8_27c, 3 and 27 at
 ss_1v6_0c, 30 at ff_2v0_70c, all at 0 C) have no solution, and the wake,
 startup, shutdown, channel, noise, psrr, loop and offset benches solve at
-every corner. The likely cause, not confirmed, is gmin stepping's path
+every corner. In the second whole CI run (commit ba3f070) the model
+bench's OTA-alone deck at ff_2v0_70c then found the other solution of its
+DC loop, whose unbounded controlled sources allow out at a rail with inp
+far outside the supply; a nodeset of out, inp and the loop's filter now
+starts it at the intended one, and the model bench solves at every corner
+(signoff sim). The likely cause, not confirmed, is gmin stepping's path
 through the window's thresholds, which moves with the mismatch. That part
 stays open, and bandwidth_mismatch, which needs every sample, stays in
 signoff/pending.

@@ -195,40 +195,33 @@ failures, section 1.22).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the figures
 that an integrator needs, with their plots, the model's comparison with the
-transistors, the lower corner, the restore and the area. The table
-below is its table of the specification's rows as signed off before the
-restore replaced the reset inside rubias_ota; it has not been rerun on the
-current netlists, and no whole `signoff run` of them has completed. Single
-`signoff sim` runs of the current netlists at tt_1v8_27c (datasheet,
-section 7, run S1) gave 39.90 dB of gain, 3.96 uVrms of noise, 70.0 dB of
-supply rejection, 8.55 uW, 39.85 dB of transient gain, 89.8 deg of phase
-margin and 41.8 us of reference settling, and the restore's rows as listed
-in the datasheet's section 7. Unless noted, every figure
-comes from `signoff run --release signoff/rubias.toml` on commit f68afb7
-(R1), which ended in SIGNOFF PASS. Its benches simulate the extracted bias
-core with the OTA and the feedback network as schematics, and signoff's own
+transistors, the lower corner, the restore and the area. Unless noted, the
+table below comes from the `signoff run signoff/rubias.toml` of `.ci/run`
+on a clean clone of commit c9e7c97 (R6), which simulates the extracted bias
+core with the OTA, the feedback network and the restore as schematics, and
+ended in SIGNOFF OPEN: what failed is all in signoff/pending. Signoff's own
 table marks these rows "schematic" because the configuration is of kind
 models. The core-alone row comes from `signoff run --release
-signoff/rubias_bias.toml` on the same commit (R2), which also ended in
-SIGNOFF PASS, and the gain's mismatch sigma from `make mismatch` on commit
-3f006c0 (R3).
+signoff/rubias_bias.toml` on commit f68afb7 (R2), and the gain's mismatch
+sigma from `make mismatch` on commit 3f006c0 (R3); the restore's rows are
+in the datasheet's section 7.
 
 | row | limit | tt_1v8_27c, 27 C | worst, where | mismatch spread | source, run |
 |---|---|---|---|---|---|
-| tail current, process spread at 27 C and 1.8 V | within 20% | 2.013 uA | 3.2% (1.949 uA at ss_1v6_0c, 2.079 uA at ff_2v0_70c) | sigma/mean 2.10% at tt | extracted, R1 |
-| tail current, process and 0 to 70 C (stretch) | within 10% | 2.013 uA | 7.4% (1.896 uA at ss_1v6_0c and 0 C, 2.162 uA at ff_2v0_70c and 70 C) | | extracted, R1 |
-| upper -3 dB bandwidth | 3 to 8 kHz | 4.74 kHz | 4.00 kHz at ss_1v6_0c and 70 C, highest 5.62 kHz at ff_2v0_70c and 0 C | 3 sigma band 4.44 to 5.01 kHz at tt, widest 3.76 kHz (ss_1v6_0c, 70 C) to 5.93 kHz (ff_2v0_70c, 0 C) | extracted, R1 |
-| gain at 100 Hz | 39.5 to 40.5 dB | 39.94 dB | 39.94 dB at ss_1v6_0c | sigma 0.004 dB at tt (R3) | extracted, R1 |
-| input-referred noise, 1 Hz to 1 kHz, from .noise | below 8 uVrms | 3.47 uVrms | 3.54 uVrms at ff_2v0_70c, about 4.1 uVrms with the junction noise that .noise omits (model) | | extracted, R1 |
-| output offset from ref | within 20 mV at 3 sigma, tt | -1.36 to 3.01 mV at 3 sigma | tt only | 30 samples | extracted, R1 |
-| supply rejection at 100 Hz, input-referred | at least 40 dB | 69.1 dB | 68.3 dB at ff_2v0_70c | | extracted, R1 |
-| supply power | below 20 uW at tt | 8.37 uW | tt only | | extracted, R1 |
-| gain in transient, 1 mV at 100 Hz | 39.5 to 40.5 dB | 39.88 dB | 39.82 dB at ss_1v6_0c | | extracted, R1 |
-| phase margin with load | at least 55 deg | 90.2 deg | 90.2 deg at tt_1v8_27c | | extracted, R1 |
-| reference settling after a 10 us supply ramp, in the channel | within 200 us | 40.5 us | 41.9 us at ff_2v0_70c | | extracted, R1 |
+| tail current, process spread at 27 C and 1.8 V | within 20% | 2.014 uA | 3.2% (1.949 uA at ss_1v6_0c, 2.079 uA at ff_2v0_70c) | sigma/mean 2.10% at tt | extracted, R6 |
+| tail current, process and 0 to 70 C (stretch) | within 10% | 2.014 uA | 7.4% (1.896 uA at ss_1v6_0c and 0 C, 2.162 uA at ff_2v0_70c and 70 C) | | extracted, R6 |
+| upper -3 dB bandwidth | 3 to 8 kHz | 4.69 kHz | 3.99 kHz at ss_1v6_0c and 70 C, highest 5.55 kHz at ff_2v0_70c and 0 C | not measured in R6: 4 of 279 runs at 0 C had no operating point | extracted, R6 |
+| gain at 100 Hz | 39.5 to 40.5 dB | 39.90 dB | 39.90 dB at ss_1v6_0c | sigma 0.004 dB at tt (R3) | extracted, R6 |
+| input-referred noise, 1 Hz to 1 kHz, from .noise | below 8 uVrms | 3.96 uVrms | 4.02 uVrms at ff_2v0_70c | | extracted, R6 |
+| output offset from ref | within 20 mV at 3 sigma, tt | -3.65 to 9.91 mV at 3 sigma | tt only | 30 samples | extracted, R6 |
+| supply rejection at 100 Hz, input-referred | at least 40 dB | 70.0 dB | 69.0 dB at ff_2v0_70c | | extracted, R6 |
+| supply power | below 20 uW at tt | 8.56 uW | tt only | | extracted, R6 |
+| gain in transient, 1 mV at 100 Hz | 39.5 to 40.5 dB | 39.85 dB | 39.76 dB at ff_2v0_70c | | extracted, R6 |
+| phase margin with load | at least 55 deg | 89.8 deg | 89.7 deg at ff_2v0_70c | | extracted, R6 |
+| reference settling after a 10 us supply ramp, in the channel | within 200 us | 42.1 us | 43.2 us at ff_2v0_70c | | extracted, R6 |
 | reference settling, bias core alone | within 200 us | 34.5 us | 42.0 us at ff_2v0_70c | | extracted, R2 |
-| model against transistors, upper bandwidth | within 15% | 0.39% | 0.39% at tt_1v8_27c | | model, R1 |
-| model against .noise, integrated noise (stretch) | within 1 dB | 0.06 dB | 0.07 dB at ff_2v0_70c | | model, R1 |
+| model against transistors, upper bandwidth | within 15% | 0.91% | 0.93% at ss_1v6_0c | | model, R6 |
+| model against .noise, integrated noise (stretch) | within 1 dB | 0.05 dB | 0.05 dB at ff_2v0_70c | | model, R6 |
 
 The mismatch spread of every bench figure is in doc/mismatch.rst, written by
 `make mismatch`. The shortest benches were also run on the schematic at the
@@ -238,9 +231,9 @@ doc/crossing.rst). A row that misses, or a part of the specification that is
 not built, stands in signoff/pending with its figure and reason, and CI
 prints that list. It holds signal_shift, missed at 70 C at ss_1v6_0c and
 ff_2v0_70c after four recorded attempts (Rubias design failures, section 1.24),
-the rows read from an operating point at 0 C, which fails in about half of
-the runs since the window joined the channel (section 1.23 there), and the
-three blocks not drawn yet.
+bandwidth_mismatch, which needs all 30 samples and lacks four at 0 C whose
+operating point ngspice does not find (section 1.23 there), and the three
+blocks not drawn yet.
 
 ## 3 Use
 
@@ -252,11 +245,16 @@ Two commands do the whole set-up on a fresh machine and run the work.
 | `make test` | pytest of the measurement, model and layout code, `make layout`, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` checks the tools, then runs these two commands and prints
-signoff/pending. On the current netlists it has not been run to the end:
-the window and the oscillator made every transient of the channel several
-times slower (Rubias design failures, sections 1.22 and 1.23), and a whole
-`signoff run signoff/rubias.toml` had finished 76 of the ac bench's 279 runs after half
-an hour on 8 cores, far from the 10 minutes that CI should take.
+signoff/pending. On a clean clone of commit c9e7c97 with an empty HOME it
+passed in 2293 s (38 minutes) on 8 cores: `signoff run signoff/rubias.toml`
+ended in SIGNOFF OPEN, with only the rows of signoff/pending failing, and
+`signoff run signoff/rubias_bias.toml` in SIGNOFF PASS. That is far from the
+10 minutes that CI should take. Most of it is the overload bench: its
+nine runs took about 10 minutes each, and the planted faults 1025 s, most
+of it the nine overload_window_cut runs, one after another at about 2
+minutes each. A 2.8 s transient with the oscillator running must resolve
+every edge (Rubias design failures, section 1.22). The whole ac
+bench, 279 runs, now takes about 3 minutes.
 
 The targets below are run by hand. Each writes only under build/, except the
 recorded runs, which rewrite their file in doc/.
