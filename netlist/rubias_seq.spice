@@ -13,9 +13,10 @@ ain   [%vd(clk vss) %vd(rstn vss) %vd(over vss)] [clk_d rstn_d over_d] seq_in
 * The channel at rest is at IDLE, which the module's initial block sets for
 * the operating point. ngspice's gmin and source stepping take the bias
 * core, and with it rstn, down and up from one iteration to the next, and
-* every edge that reached the logic at time 0 kept the solution from
-* converging: about half of the mismatch samples at 0 C ended with no
-* operating point (Rubias design failures, 1.23). So the logic's reset is
+* every edge that reached the logic at time 0 held the solution back: with
+* the bridge's input held constant, sample 15 of the ac bench at tt and 0 C
+* converged in 7 s where it had failed, one of the causes of the 0 C
+* failures (Rubias design failures, 1.23). So the logic's reset is
 * held high while the operating point is solved and follows rstn from 2 ns
 * on, where a level held low since the start reaches it as a falling edge.
 * This source is of the simulation view only.
