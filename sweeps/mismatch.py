@@ -19,6 +19,7 @@ CONFIG = "signoff/rubias.toml"
 REPORT = ROOT / "doc" / "mismatch.rst"
 SAMPLES = 30
 SAMPLE_FOLDER = re.compile(r"^(?P<point>.+)_sample_(?P<index>\d+)$")
+VOID_LINE = re.compile(r"^(?P<error>Error: .+)$", re.M)
 NETLIST_LINE = re.compile(r"^Not a sign-off\. (?P<netlist>.+?); runs in ", re.M)
 
 
@@ -78,8 +79,10 @@ def simulate(record):
 
 
 def sampled_points(record, folder):
-    """{point: {figure: [values]}} from every sample folder of one run."""
+    """{point: {figure: [values]}} from every sample folder of one run, and
+    the samples that voided themselves, as (point, index, error line)."""
     points = {}
+    voided = []
     for run in sorted(folder.iterdir()):
         match = SAMPLE_FOLDER.match(run.name)
         if match is None:
@@ -87,21 +90,30 @@ def sampled_points(record, folder):
         log = run / "run.log"
         if not log.is_file():
             raise MismatchError(f"{log} is missing")
-        try:
-            values = printed_figures(log.read_text(), record.figures)
-        except FigureError as error:
-            raise MismatchError(f"{log}: {error}") from error
+        text = log.read_text()
         point = points.setdefault(match["point"], {name: [] for name in record.figures})
+        try:
+            values = printed_figures(text, record.figures)
+        except FigureError as error:
+            # A bench that finds no valid operating point says so on an
+            # Error line and prints no figure; anything else stops the record.
+            said = VOID_LINE.search(text)
+            if said is None:
+                raise MismatchError(f"{log}: {error}") from error
+            voided.append((match["point"], int(match["index"]), said["error"]))
+            continue
         for name, value in values.items():
             point[name].append(value)
 
     if not points:
         raise MismatchError(f"{folder} holds no sample folder")
     for point, values in points.items():
+        lost = sum(1 for where, _, _ in voided if where == point)
         counts = {len(series) for series in values.values()}
-        if counts != {SAMPLES}:
-            raise MismatchError(f"{record.bench} at {point} has {counts} samples, expected {SAMPLES}")
-    return points
+        if counts != {SAMPLES - lost}:
+            raise MismatchError(f"{record.bench} at {point} has {counts} samples and {lost} voided, "
+                                f"expected {SAMPLES} in all")
+    return points, voided
 
 
 # ---------------------------------------------------------------------------
@@ -112,15 +124,23 @@ def table_rows(record, points):
     for point, values in sorted(points.items()):
         for name, number_format in zip(record.figures, record.formats):
             mean, sigma, least, greatest = sample_statistics(values[name])
-            rows.append([record.bench, point, name,
+            rows.append([record.bench, point, name, str(len(values[name])),
                          format(mean, number_format), format(sigma, number_format),
                          format(mean - 3 * sigma, number_format), format(mean + 3 * sigma, number_format),
                          f"{least:{number_format}} to {greatest:{number_format}}"])
     return rows
 
 
-def report(rows, netlists, state, seconds):
-    table = simple_table(["bench", "point", "figure", "mean", "sigma", "mean - 3 sigma", "mean + 3 sigma", "range"],
+def voided_list(voided):
+    if not voided:
+        return "Every sample gave its figures."
+    lines = [f"- {bench} at {point}, sample {index}: {error}" for bench, point, index, error in sorted(voided)]
+    return ("These samples voided themselves and gave no figure, so the table's\n"
+            "statistics are of the others (column n):\n\n" + "\n".join(lines))
+
+
+def report(rows, voided, netlists, state, seconds):
+    table = simple_table(["bench", "point", "figure", "n", "mean", "sigma", "mean - 3 sigma", "mean + 3 sigma", "range"],
                          rows)
     simulated = "\n".join(sorted(f"- {bench}: {netlist}" for bench, netlist in netlists.items()))
     return f"""\
@@ -137,6 +157,8 @@ the table below. Sigma is the sample standard deviation (n - 1), and the
 range is the least and greatest of the samples.
 
 {table}
+
+{voided_list(voided)}
 
 2 Method
 ========
@@ -170,17 +192,20 @@ def main():
     started = time.monotonic()
     state = netlist_commit(ROOT, ["netlist", "benches", "layout", "signoff"])
     rows = []
+    voided = []
     netlists = {}
     for record in RECORDS:
         netlist, folder = simulate(record)
         netlists[f"{record.bench} at {record.corner}"] = netlist
-        record_rows = table_rows(record, sampled_points(record, folder))
+        points, record_voided = sampled_points(record, folder)
+        voided += [(record.bench, point, index, error) for point, index, error in record_voided]
+        record_rows = table_rows(record, points)
         rows += record_rows
         for row in record_rows:
             print("  ".join(row), flush=True)
 
     seconds = time.monotonic() - started
-    REPORT.write_text(report(rows, netlists, state, seconds))
+    REPORT.write_text(report(rows, voided, netlists, state, seconds))
     print(f"\nNetlists of commit {state}, {seconds:.0f} s of wall time, written to {REPORT.relative_to(ROOT)}")
     return 0
 
