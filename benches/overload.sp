@@ -43,10 +43,10 @@ let starts[4] = 2.8
 * any drift of the rest level after it counts against the recovery. Each
 * step's window is 0.6 s, so an output still out of the band at the end of
 * its window reads 600 ms, beyond the 500 ms row. The recovery follows the
-* oscillator's period, whose error grows with the step: with the
-* configuration's Gear integration, steps of at most 50 us give it within
-* 4% of smaller steps, and 150 us shortened it by 10% (Rubias design
-* failures, 1.22 and 1.26).
+* oscillator's period: with the configuration's Gear integration, steps of
+* at most 50 us put the restore within 2% of where steps of 10 us put it,
+* and 150 us moved the recovery 10% earlier (Rubias design failures, 1.22
+* and 1.26).
 tran 1m 2.8 0 50u
 meas tran hold_v find v(xdut.hold) at=0.35
 meas tran track_v find v(xdut.track) at=0.35

@@ -591,3 +591,52 @@ count (swing_restores) are met at every point run.
   configuration's cells, but signoff writes only the cells that a deck
   instantiates, and these blocks are parts of rubias_restore, so each deck
   includes its own block's netlist.
+
+1.26 Restore timing against the integration
+-------------------------------------------
+
+CI took 36 to 38 minutes. The overload bench's nine runs took 5 to 11
+minutes each, and the planted window cut reran them two at a time for 16
+minutes. rusage of the bench at tt_1v8_27c and 27 C (trapezoidal, 150 us
+cap) counted 59,601 time points, 18,343 rejected ones and 533,608 Newton
+iterations, 9 an accepted point; device evaluation took 314 of its 435 s.
+ngspice prints "Reducing trtol to 1 for xspice 'A' devices": with the
+sequencer's d_cosim in the channel, the truncation tolerance is cut from 7
+to 1 for the whole circuit, so the option trtol had no effect, and the
+control variable xtrtol is what sets it.
+
+The time from the 300 mV step to the restore, which is the 32 cycles of
+QUALIFY and sets the recovery, moved with the method and the step cap (the
+same bench to 1.0 s, rusage and the clock's edges saved):
+
+==========================  ==========  ==========
+integration, step cap       to restore  iterations
+==========================  ==========  ==========
+trapezoidal, 10 us          60.9 ms
+trapezoidal, 20 us          61.5 ms
+trapezoidal, 50 us          66.1 ms
+trapezoidal, 150 us         56.0 ms
+Gear, 10 us                 59.6 ms
+Gear, 20 us                 60.6 ms
+Gear, trtol 7, 20 us        60.9 ms
+Gear, trtol 7, 30 us        60.6 ms
+Gear, trtol 7, 50 us        59.6 ms
+==========================  ==========  ==========
+
+The whole bench (2.8 s) gave recover_ms 60.5 ms and 533,608 iterations
+trapezoidal at 150 us, 66.1 ms and 551,877 at 50 us, 58.0 ms and 225,817
+with Gear at 150 us, and with Gear and trtol 7: 53.8 ms and 157,380 at
+150 us, 59.9 ms and 332,859 at 100 us, 59.5 ms and 367,725 at 75 us, and
+59.7 ms and 235,929 at 50 us. Gear at a 400 us cap read 45.1 ms. The
+trapezoidal figure at 50 us, which the first benches used, stood 8% above
+the smaller steps; the one at 150 us, which CI used, 8% below.
+
+The configuration now integrates with Gear and xtrtol = 7, and the
+overload bench caps its step at 50 us. The clock bench alone, at 5 us,
+reads the same period as before (1.935 ms at tt_1v8_27c), and the swing
+bench at 50 us gave THD 0.0887% and a shift of +3.63 mV against 0.089%
+and +3.66 mV. At tt_1v8_27c the channel bench's gain (39.845 dB) and the
+startup bench's settling (42.1 us) are unchanged, and the wake settling
+(32.30 against 32.40 us) and the current with en low (30.5 against
+30.3 pA) moved by under 1%. The window cut still runs its nine points two at a time, each
+about 2 minutes with 58,000 points at the 50 us cap.

@@ -82,18 +82,25 @@ def spice_settings(config, root):
     return spice.get("options", ""), paths
 
 
+def spice_init(config):
+    """Control lines of a configuration's [spice] init, which signoff adds to every run's start-up file."""
+    init = tomllib.loads(Path(config).read_text()).get("spice", {}).get("init", [])
+    return [init] if isinstance(init, str) else list(init)
+
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, init=()):
     """Write folder/name.sp, run it in batch mode on one thread, return its log text.
 
-    The folder gets its own .spiceinit, so the run does not depend on HOME.
+    The folder gets its own .spiceinit, so the run does not depend on HOME;
+    init adds control lines to it, such as a configuration's [spice] init.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT + "".join(f"{line}\n" for line in init))
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from rubias.figures import FigureError, generated_header, printed_figures, simple_table  # noqa: E402
 from rubias.measure import MeasureError, gain_db_at, upper_3db_hz, worst_corner  # noqa: E402
-from rubias.ngspice import SimulationError, model_header, netlist_commit, run_deck, spice_settings  # noqa: E402
+from rubias.ngspice import SimulationError, model_header, netlist_commit, run_deck, spice_init, spice_settings  # noqa: E402
 from rubias.raw import RawFileError, read_raw  # noqa: E402
 
 BUILD = ROOT / "build" / "crossing"
@@ -227,7 +227,7 @@ def simulate(run):
     if run.folder.exists():
         shutil.rmtree(run.folder)
     try:
-        text = run_deck(run.folder, "run", run.deck)
+        text = run_deck(run.folder, "run", run.deck, spice_init(CONFIG))
         run.figures = printed_figures(text, PRINTED[run.bench])
         if run.bench == "ac":
             run.figures.update(ac_figures(run.folder))

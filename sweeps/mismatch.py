@@ -92,16 +92,16 @@ def sampled_points(record, folder):
             raise MismatchError(f"{log} is missing")
         text = log.read_text()
         point = points.setdefault(match["point"], {name: [] for name in record.figures})
+        # A run with an Error line is void, as signoff takes it, whatever
+        # figures it printed after it: a failed operating point, say.
+        said = VOID_LINE.search(text)
+        if said is not None:
+            voided.append((match["point"], int(match["index"]), said["error"]))
+            continue
         try:
             values = printed_figures(text, record.figures)
         except FigureError as error:
-            # A bench that finds no valid operating point says so on an
-            # Error line and prints no figure; anything else stops the record.
-            said = VOID_LINE.search(text)
-            if said is None:
-                raise MismatchError(f"{log}: {error}") from error
-            voided.append((match["point"], int(match["index"]), said["error"]))
-            continue
+            raise MismatchError(f"{log}: {error}") from error
         for name, value in values.items():
             point[name].append(value)
 

@@ -65,6 +65,7 @@ class Results:
     gain: dict = field(default_factory=dict)
     fh_nominal: dict = field(default_factory=dict)
     fh_samples: dict = field(default_factory=dict)
+    fh_voided: list = field(default_factory=list)
     noise: dict = field(default_factory=dict)
     tail_nominal: dict = field(default_factory=dict)
     tail_samples: list = field(default_factory=list)
@@ -111,8 +112,10 @@ def ac_runs(results):
                     FH_TOLERANCE)
         results.gain[corner] = (frequency, 20 * np.log10(np.abs(response)), printed)
 
-        # f_H over temperature and mismatch
-        samples = sampled_points(record, folder)
+        # f_H over temperature and mismatch; a sample with no valid operating
+        # point gives no f_H, and the plot says how many there were
+        samples, voided = sampled_points(record, folder)
+        results.fh_voided += [f"{point} sample {index}" for point, index, _ in voided]
         for temp in TEMPERATURES:
             point = f"{corner}_temp_{temp}"
             if point not in samples:
@@ -151,7 +154,9 @@ def bias_runs(results):
         # only the typical corner's samples are plotted
         if corner == CORNERS[0]:
             point = f"{corner}_temp_27_vdd_{BIAS_VDD}"
-            samples = sampled_points(record, folder)
+            samples, voided = sampled_points(record, folder)
+            if voided:
+                raise PlotError(f"bias at {corner} voided samples {voided}")
             if point not in samples:
                 raise PlotError(f"bias at {corner} gave no samples at {point}, only {sorted(samples)}")
             results.tail_samples = samples[point]["itail_ua"]
@@ -236,7 +241,7 @@ def bandwidth_plot(results, origin):
         bands = np.array([sigma_band(results.fh_samples[corner, temp]) for temp in TEMPERATURES])
         nominal = [results.fh_nominal[corner, temp] for temp in TEMPERATURES]
         axes.errorbar(x, bands[:, 1], yerr=[bands[:, 1] - bands[:, 0], bands[:, 2] - bands[:, 1]], fmt="o",
-                      ms=4, capsize=3, color=COLORS[corner], label=f"{corner}, mean and 3 sigma of {SAMPLES} samples")
+                      ms=4, capsize=3, color=COLORS[corner], label=f"{corner}, mean and 3 sigma of the samples")
         axes.plot(x, nominal, "x", ms=5, color="k")
     axes.plot([], [], "x", color="k", label="without mismatch")
     axes.set_xticks(TEMPERATURES)
@@ -250,8 +255,15 @@ def bandwidth_plot(results, origin):
     axes.legend(loc="upper right", fontsize=6.5)
     stamp(figure, [f"{results.commands['ac tt_1v8_27c'].replace('tt_1v8_27c', 'C')} for C in "
                    f"{', '.join(CORNERS)}, at the bandwidth_mismatch row's 0, 27 and 70 C",
+                   voided_note(results.fh_voided),
                    origin])
     save(figure, "bandwidth.png")
+
+
+def voided_note(voided):
+    if not voided:
+        return f"every one of the {SAMPLES} samples at each point gave f_H"
+    return f"no valid operating point, so no f_H: {', '.join(voided)}"
 
 
 def tail_plot(results, origin):

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rubias.figures import FigureError, printed_figures  # noqa: E402
-from rubias.ngspice import SimulationError, model_header, netlist_commit, run_deck, sequencer_view, spice_settings  # noqa: E402
+from rubias.ngspice import SimulationError, model_header, netlist_commit, run_deck, sequencer_view, spice_init, spice_settings  # noqa: E402
 
 BUILD = ROOT / "build" / "powerup"
 CONFIG = ROOT / "signoff" / "rubias.toml"
@@ -176,7 +176,7 @@ def simulate(run):
         shutil.rmtree(run.folder)
     started = time.monotonic()
     try:
-        run.figures = printed_figures(run_deck(run.folder, "run", run.deck), FIGURES)
+        run.figures = printed_figures(run_deck(run.folder, "run", run.deck, spice_init(CONFIG)), FIGURES)
         if run.figures["op_supply_ua"] < 1.5:
             raise PowerupError(f"operating point supply current {run.figures['op_supply_ua']:.3g} uA, "
                                "the bias has not started")

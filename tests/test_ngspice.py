@@ -26,3 +26,18 @@ def test_recovered_warnings_pass(line):
 ])
 def test_failures_are_caught(line):
     assert FAILURE.search(line) is not None
+
+
+# ---------------------------------------------------------------- [spice] init
+def test_spice_init_reads_a_list_and_a_single_line(tmp_path):
+    from rubias.ngspice import spice_init
+
+    listed = tmp_path / "listed.toml"
+    listed.write_text('[spice]\ninit = ["optran 0 1 200 0 10u 0", "set xtrtol=7"]\n')
+    single = tmp_path / "single.toml"
+    single.write_text('[spice]\ninit = "set xtrtol=7"\n')
+    empty = tmp_path / "empty.toml"
+    empty.write_text('[spice]\noptions = "gmin=1e-18"\n')
+    assert spice_init(listed) == ["optran 0 1 200 0 10u 0", "set xtrtol=7"]
+    assert spice_init(single) == ["set xtrtol=7"]
+    assert spice_init(empty) == []
