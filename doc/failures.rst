@@ -632,7 +632,20 @@ trapezoidal figure at 50 us, which the first benches used, stood 8% above
 the smaller steps; the one at 150 us, which CI used, 8% below.
 
 The configuration now integrates with Gear and xtrtol = 7, and the
-overload bench caps its step at 50 us. The clock bench alone, at 5 us,
+overload bench caps its step at 50 us. The looser truncation tolerance let
+the window's latch drop out again, as in section 1.22: the same bench with
+10 mV steps (signoff sim at tt_1v8_27c, on a copy with both step sizes set
+to 10 mV) fired no restore on the second step at 70 C and read 600 ms.
+Its waveform showed q falling and qb rising 15 ms after the step, when the
+trip comparator released while out was still 0.36 V above ref, beyond the
+release threshold, so inside was low and the latch should have held.
+ngspice scales the charge tolerance by trtol, so chgtol = 1e-16 at trtol 7
+is looser than it was at trtol 1. The same point with trtol 1, or with
+trtol 7 and chgtol = 1e-17, held the latch and restored 63 ms after the
+step; chgtol is now 1e-17. With it, the bench at tt_1v8_27c restored once
+on every step at 0, 27 and 70 C, and recovered within 60.0, 59.8 and
+63.3 ms with the 300 and 50 mV steps and 60.0, 59.7 and 63.3 ms with
+10 mV steps, three runs at a time in about 4 minutes. The clock bench alone, at 5 us,
 reads the same period as before (1.935 ms at tt_1v8_27c), and the swing
 bench at 50 us gave THD 0.0887% and a shift of +3.63 mV against 0.089%
 and +3.66 mV. At tt_1v8_27c the channel bench's gain (39.845 dB) and the
