@@ -653,3 +653,18 @@ startup bench's settling (42.1 us) are unchanged, and the wake settling
 (32.30 against 32.40 us) and the current with en low (30.5 against
 30.3 pA) moved by under 1%. The window cut still runs its nine points two at a time, each
 about 2 minutes with 58,000 points at the 50 us cap.
+
+The mismatch record (30 samples at ss_1v6_0c and 0 C, commit 219204b)
+then showed two more effects of the step on the blocks alone, neither
+read by a row. The clock bench, capped at 5 us, gave periods of 1.74 to
+2.49 ms and duties of 0.34 to 0.51, where the nominal point reads 2.354 ms
+and 0.50: in 7 samples clk carried runt pulses of 0.1 us. Sample 22 ran
+clean at 2.298, 2.298 and 2.296 ms with Gear at 0.5, 1 and 2 us, and
+still carried them with the trapezoidal rule at 0.5 us; sample 4 ran clean
+at 1 us (2.371 ms). The clock bench now caps its step at 1 us. The window
+bench, capped at 50 us, read sample 2's upper release threshold at
+370.2 mV, 5 mV inside its trip threshold: the latch dropped out when the
+trip comparator released. At 20 and 10 us it read 120.9 mV, as the
+trapezoidal rule did at 50 us, so the window bench now caps its step at
+20 us. In the same record the overload bench restored once on every step
+of all 30 samples.
