@@ -32,11 +32,11 @@ cclk    clk    0  23f
 * ---------------------------------------------------------------- integration
 * Under the trapezoidal rule the latch and the ramp resets ring at long
 * steps, and the ringing current left in a ramp capacitor when its reset
-* opens shifts the next ramp by up to 0.4 V. Gear damps it, and the
-* configuration now integrates with Gear too. With steps of up to 5 us, 7 of
-* 30 mismatch samples at ss_1v6_0c gave runt pulses of 0.1 us on clk and
-* periods of 1.7 to 2.1 ms; at 1 and 2 us the same samples ran clean at
-* 2.30 and 2.37 ms, as at 0.5 us (Rubias design failures, 1.26).
+* opens shifts the next ramp by up to 0.4 V. Gear damps it. With steps of
+* up to 5 us, 7 of 30 mismatch samples at ss_1v6_0c gave runt pulses of
+* 0.1 us on clk and periods of 1.7 to 2.1 ms; at 1 and 2 us the same
+* samples ran clean at 2.30 and 2.37 ms, as at 0.5 us (Rubias design
+* failures, 1.26).
 .options method=gear
 
 .control

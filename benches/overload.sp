@@ -42,12 +42,10 @@ let starts[4] = 2.8
 * first step, on a channel that the sequencer has left idle by 0.35 s, so
 * any drift of the rest level after it counts against the recovery. Each
 * step's window is 0.6 s, so an output still out of the band at the end of
-* its window reads 600 ms, beyond the 500 ms row. The recovery follows the
-* oscillator's period: with the configuration's Gear integration, steps of
-* at most 50 us put the restore within 2% of where steps of 10 us put it,
-* and 150 us moved the recovery 10% earlier (Rubias design failures, 1.22
-* and 1.26).
-tran 1m 2.8 0 50u
+* its window reads 600 ms, beyond the 500 ms row. Steps of at most 150 us
+* agree with 50 us within a few ms and take a third of the time; 500 us
+* moved the recovery by up to 25% (Rubias design failures, 1.22).
+tran 1m 2.8 0 150u
 meas tran hold_v find v(xdut.hold) at=0.35
 meas tran track_v find v(xdut.track) at=0.35
 meas tran rest avg v(out) from=0.3 to=0.4

@@ -36,10 +36,11 @@ cover   over   0  10f
 
 .control
 save v(out) v(ref) v(over) v(vdd) i(vwin)
-* Steps of at most 50 us let the latch drop out as the trip comparator
-* released in 1 of 30 mismatch samples at ss_1v6_0c under Gear integration,
-* reading the release at the trip threshold; 20 and 10 us agree within
-* 0.4 mV there (Rubias design failures, 1.26).
+* Under Gear integration, tried for the configuration, steps of at most
+* 50 us let the latch drop out as the trip comparator released in 1 of 30
+* mismatch samples at ss_1v6_0c, reading the release at the trip
+* threshold; 20 and 10 us agree within 0.4 mV there with Gear, and the
+* trapezoidal rule at 50 us read the same (Rubias design failures, 1.26).
 tran 20u 500m 0 20u
 
 meas tran supply avg v(vdd) from=10m to=20m

@@ -241,25 +241,34 @@ R3     ``make mismatch``, commit 3f006c0
 R4     ``make powerup``, schematic, commit 414c99d
 R5     ``make plots``, commit 03e00e7
 R6     ``.ci/run`` (``signoff run signoff/rubias.toml``), commit c9e7c97
+R8     ``make mismatch``, commit 0d060ef
+R9     ``make plots``, commit e22e53c
 =====  ======================================================================
+
+R8 and R9 ran on the netlists of R6 with the Gear integration that was
+tried for the configuration and dropped (Rubias design failures, section
+1.26). The figures taken from them here (the upper and lower corners and
+the tail current) come from operating points and ac analyses, which the
+integration does not touch, or from the bias bench's 1 ms transient.
 
 5.1 Upper corner and tail current over temperature
 ---------------------------------------------------
 
 The upper corner at every corner and temperature is listed below, without
-mismatch and as the mean plus and minus 3 sigma of 30 fixed-seed samples
-(extracted, R5).
+mismatch and as the mean minus and plus 3 sigma of the fixed-seed samples
+(extracted, R9; at 0 C, 29, 28 and 29 of the 30 samples at tt_1v8_27c,
+ss_1v6_0c and ff_2v0_70c, the others having no operating point).
 
 ============  ==========================  ==========================  ==========================
 corner        0 C                         27 C                        70 C
 ============  ==========================  ==========================  ==========================
-tt_1v8_27c    4.81 kHz (4.48 to 5.11)     4.74 kHz (4.44 to 5.01)     4.62 kHz (4.36 to 4.85)
-ss_1v6_0c     4.12 kHz (3.81 to 4.40)     4.08 kHz (3.80 to 4.34)     4.00 kHz (3.76 to 4.22)
-ff_2v0_70c    5.62 kHz (5.26 to 5.93)     5.50 kHz (5.19 to 5.79)     5.33 kHz (5.06 to 5.57)
+tt_1v8_27c    4.76 kHz (4.43 to 5.06)     4.69 kHz (4.40 to 4.96)     4.60 kHz (4.35 to 4.83)
+ss_1v6_0c     4.08 kHz (3.78 to 4.36)     4.05 kHz (3.78 to 4.29)     3.99 kHz (3.75 to 4.20)
+ff_2v0_70c    5.55 kHz (5.20 to 5.88)     5.45 kHz (5.14 to 5.73)     5.31 kHz (5.04 to 5.56)
 ============  ==========================  ==========================  ==========================
 
-The tail current at 1.8 V follows the table below (extracted, R5). Over 30
-mismatch samples at tt_1v8_27c and 27 C its mean is 2.008 uA and its sigma
+The tail current at 1.8 V follows the table below (extracted, R9). Over 30
+mismatch samples at tt_1v8_27c and 27 C its mean is 2.007 uA and its sigma
 2.10% of the mean.
 
 ============  ========  ========  ========
@@ -274,19 +283,20 @@ ff_2v0_70c    2.028 uA  2.079 uA  2.162 uA
 ==============
 
 The lower -3 dB corner has no limit of its own. It is set by Cf and the
-conductance from x to out. Most of that conductance is the zero-bias
-junction conductance of the pseudo-resistor pair and of the reset switch's
-drain, and the reset switch gives about two thirds of it (model bench). It
-grows about tenfold every 20 C. The mean over 30 fixed-seed samples at each corner is listed below
-(extracted, R3).
+conductance from x to out, which is the pseudo-resistor pair's, most of it
+the zero-bias junction conductance of the pair's drains (model bench); the
+idle restore's switches add no path from x to out. It grows about tenfold
+every 20 C. The mean over the fixed-seed samples at each corner is listed
+below (extracted, R8; at 0 C, 29, 28 and 29 of the 30 samples, the others
+having no operating point, as in the bandwidth_mismatch row).
 
-============  ========  ========  ========
-corner        0 C       27 C      70 C
-============  ========  ========  ========
-tt_1v8_27c    0.67 mHz  21.5 mHz  2.30 Hz
-ss_1v6_0c     0.60 mHz  18.9 mHz  2.02 Hz
-ff_2v0_70c    0.79 mHz  24.7 mHz  2.63 Hz
-============  ========  ========  ========
+============  =========  =========  =========
+corner        0 C        27 C       70 C
+============  =========  =========  =========
+tt_1v8_27c    0.208 mHz  6.51 mHz   0.725 Hz
+ss_1v6_0c     0.182 mHz  5.71 mHz   0.637 Hz
+ff_2v0_70c    0.238 mHz  7.51 mHz   0.834 Hz
+============  =========  =========  =========
 
 7 Restore, signal range and power-down
 ======================================
@@ -464,8 +474,9 @@ gives each input.
      -
    * - lower corner
      - f_L = G/(2*pi*Cf)
-     - G from operating points of rubias_feedback and of the reset switch
-       in rubias_ota
+     - G from an operating point of rubias_feedback with the idle
+       restore beside it; the restore's switch on x, which ties x to ref,
+       enters only the junction noise of section 8.3
    * - output offset
      - 3 sigma of the input pair's, sinks' and loads' threshold mismatch,
        each referred to the input by its gm over gm1, times a DC gain of one
@@ -567,7 +578,7 @@ geometry, and the area of the whole channel is not known yet.
 =================
 
 The curves below are drawn by ``make plots`` (sweeps/plots.py) from fresh
-``signoff sim`` runs on commit 03e00e7 (extracted, R5). Each picture names its
+``signoff sim`` runs on commit e22e53c (extracted, R9). Each picture names its
 commands in its footer.
 
 .. figure:: plots/gain.png

@@ -551,6 +551,15 @@ through the window's thresholds, which moves with the mismatch. That part
 stays open, and bandwidth_mismatch, which needs every sample, stays in
 signoff/pending.
 
+Two more attempts on sample 28 at tt_1v8_27c and 0 C (the ac deck of the
+CI run, by hand): a nodeset of x and out at 0.6 V, and the same with vref
+at 0.82 V and the tail at 0.99 V, near their solved values. Both failed
+dynamic and true gmin stepping and source stepping as before. The
+mismatch record (``make mismatch``) shows the same kind of failure in the
+startup bench at ss_1v6_0c: 9 of its 30 samples have no operating point,
+also with the trapezoidal rule (sample 1 by hand), so the Gear setting of
+section 1.26 does not cause it.
+
 1.24 Pseudo-resistor rectification of the 2.5 mV sine
 -----------------------------------------------------
 
@@ -631,8 +640,8 @@ with Gear at 150 us, and with Gear and trtol 7: 53.8 ms and 157,380 at
 trapezoidal figure at 50 us, which the first benches used, stood 8% above
 the smaller steps; the one at 150 us, which CI used, 8% below.
 
-The configuration now integrates with Gear and xtrtol = 7, and the
-overload bench caps its step at 50 us. The looser truncation tolerance let
+The configuration was set to Gear and xtrtol = 7, with the overload bench
+capped at 50 us (commit e30d95c). The looser truncation tolerance let
 the window's latch drop out again, as in section 1.22: the same bench with
 10 mV steps (signoff sim at tt_1v8_27c, on a copy with both step sizes set
 to 10 mV) fired no restore on the second step at 70 C and read 600 ms.
@@ -642,20 +651,20 @@ release threshold, so inside was low and the latch should have held.
 ngspice scales the charge tolerance by trtol, so chgtol = 1e-16 at trtol 7
 is looser than it was at trtol 1. The same point with trtol 1, or with
 trtol 7 and chgtol = 1e-17, held the latch and restored 63 ms after the
-step; chgtol is now 1e-17. With it, the bench at tt_1v8_27c restored once
+step, so chgtol went to 1e-17 (commit 219204b). With it, the bench at tt_1v8_27c restored once
 on every step at 0, 27 and 70 C, and recovered within 60.0, 59.8 and
 63.3 ms with the 300 and 50 mV steps and 60.0, 59.7 and 63.3 ms with
-10 mV steps, three runs at a time in about 4 minutes. The clock bench alone, at 5 us,
-reads the same period as before (1.935 ms at tt_1v8_27c), and the swing
+10 mV steps, three runs at a time in about 4 minutes. The clock bench
+alone, at 5 us, read the same period as before (1.935 ms at tt_1v8_27c), and the swing
 bench at 50 us gave THD 0.0887% and a shift of +3.63 mV against 0.089%
 and +3.66 mV. At tt_1v8_27c the channel bench's gain (39.845 dB) and the
 startup bench's settling (42.1 us) are unchanged, and the wake settling
 (32.30 against 32.40 us) and the current with en low (30.5 against
-30.3 pA) moved by under 1%. The window cut still runs its nine points two at a time, each
-about 2 minutes with 58,000 points at the 50 us cap.
+30.3 pA) moved by under 1%. The window cut still ran its nine points two
+at a time, each about 2 minutes with 58,000 points at the 50 us cap.
 
-The mismatch record (30 samples at ss_1v6_0c and 0 C, commit 219204b)
-then showed two more effects of the step on the blocks alone, neither
+The mismatch record on these settings (30 samples at ss_1v6_0c and 0 C,
+commit 219204b) then showed two more effects of the step on the blocks alone, neither
 read by a row. The clock bench, capped at 5 us, gave periods of 1.74 to
 2.49 ms and duties of 0.34 to 0.51, where the nominal point reads 2.354 ms
 and 0.50: in 7 samples clk carried runt pulses of 0.1 us. Sample 22 ran
@@ -668,3 +677,26 @@ trip comparator released. At 20 and 10 us it read 120.9 mV, as the
 trapezoidal rule did at 50 us, so the window bench now caps its step at
 20 us. In the same record the overload bench restored once on every step
 of all 30 samples.
+
+The whole CI on these settings (.ci/run on a clean clone of commit
+0d060ef, run alongside ``make mismatch``) then failed the function row:
+the channel bench at ff_2v0_70c read 25.1 dB. Its waveform showed track
+already high and hold low 0.1 ms into the supply ramp, with out at
+0.13 V, so the power-up HOLD had ended within a tenth of a clock period,
+and out stayed below ref through the 50 ms run. A copy of the same deck
+with the trapezoidal rule, trtol 1 and chgtol = 1e-16 held, tracked and
+read 39.76 dB, as CI did before, and so did copies with Gear at trtol 1
+(39.757 dB with chgtol = 1e-16 and with 1e-17), so trtol 7 is what let the
+hold end. The oscillator's edges at trtol 7 are the likely cause, as in the
+clock bench's runt pulses, but that was not confirmed. Gear at trtol 1
+with the 150 us cap (225,817 iterations and 58.0 ms for the whole overload
+bench at tt_1v8_27c and 27 C, above) has not been run through CI. The configuration went back to the settings of section 1.22
+(trapezoidal, trtol 1 under XSPICE, chgtol = 1e-16, overload capped at
+150 us), which passed CI twice; the clock bench keeps its 1 us cap and its
+own Gear option, and the window bench its 20 us cap, each a bench of one
+block that no row reads. The restore's times in the channel benches
+therefore keep the error of the table above (56.0 against 60.9 ms to the
+first restore at tt_1v8_27c and 27 C), and CI its 36 to 38 minutes. The
+mismatch record of commit 0d060ef is kept as written: its ac, offset and
+bias figures do not depend on the integration, but its swing, overload,
+startup, window and clock figures come from the Gear settings.

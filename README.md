@@ -224,7 +224,10 @@ in the datasheet's section 7.
 | model against .noise, integrated noise (stretch) | within 1 dB | 0.05 dB | 0.05 dB at ff_2v0_70c | | model, R6 |
 
 The mismatch spread of every bench figure is in doc/mismatch.rst, written by
-`make mismatch`. The shortest benches were also run on the schematic at the
+`make mismatch`. Its latest record (commit 0d060ef) ran with the Gear
+settings that were tried and dropped; its ac, offset and bias figures do
+not depend on them, and its swing, overload, startup, window and clock
+figures do (Rubias design failures, section 1.26). The shortest benches were also run on the schematic at the
 supply and temperature crossings that the sign-off corners leave out, with
 the saturation margins of the core's devices (`make crossing`, in
 doc/crossing.rst). A row that misses, or a part of the specification that is
@@ -250,11 +253,14 @@ passed in 2293 s (38 minutes) on 8 cores: `signoff run signoff/rubias.toml`
 ended in SIGNOFF OPEN, with only the rows of signoff/pending failing, and
 `signoff run signoff/rubias_bias.toml` in SIGNOFF PASS. That is far from the
 10 minutes that CI should take. Most of it is the overload bench: its
-nine runs took about 10 minutes each, and the planted faults 1025 s, most
-of it the nine overload_window_cut runs, one after another at about 2
+nine runs took 5 to 11 minutes each, and the planted faults 1025 s, most
+of it the nine overload_window_cut runs, two at a time at about 2 to 4
 minutes each. A 2.8 s transient with the oscillator running must resolve
 every edge (Rubias design failures, section 1.22). The whole ac
-bench, 279 runs, now takes about 3 minutes.
+bench, 279 runs, now takes about 3 minutes. Gear integration with the
+truncation tolerance that XSPICE lowers kept at 7 ran the overload bench in
+half the iterations, but failed the function row at ff_2v0_70c in CI and
+was dropped (section 1.26 there).
 
 The targets below are run by hand. Each writes only under build/, except the
 recorded runs, which rewrite their file in doc/.
