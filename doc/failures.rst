@@ -700,3 +700,51 @@ first restore at tt_1v8_27c and 27 C), and CI its 36 to 38 minutes. The
 mismatch record of commit 0d060ef is kept as written: its ac, offset and
 bias figures do not depend on the integration, but its swing, overload,
 startup, window and clock figures come from the Gear settings.
+
+1.27 Overload bench time and the sequencer's reset at an operating point
+------------------------------------------------------------------------
+
+CI on commit b7cc204 passed in 2616 s, far from the 10 minutes that it
+should take. signoff gives each planted fault an equal share of the cores,
+so with six faults in rubias.toml each ran on one core, and the window cut
+ran its nine overload points one after another. The overload bench is the
+longest run of the spec stage too.
+
+The bench now uses the Gear method (trtol stays 1, which XSPICE sets, and
+chgtol 1e-16 as in the configuration); the clock bench already did. Single
+ngspice runs at tt_1v8_27c and 27 C, on an otherwise idle machine unless
+noted:
+
+- the bench to 1.0 s (power-up, the 300 mV step and its restore), 150 us
+  cap: 88 s with Gear and 173 s with the trapezoidal rule, both run side by
+  side; the first restore after the step (hold above 0.9 V) came 57.9 and
+  59.8 ms after it;
+- the window cut (the planted fault) over the whole 2.8 s with Gear: 77,194
+  Newton iterations, 24,597 time points, 66 s of analysis; the same deck
+  to 1.0 s took 93,881 iterations with the trapezoidal rule and 49,451 with
+  Gear;
+- signoff sim of the whole bench at its three temperatures, with about
+  twelve runs sharing the eight cores: 4.8 to 7.1 minutes a run with Gear
+  where the trapezoidal rule took up to 9.7.
+
+With Gear the bench read 58.0 to 60.1 ms at tt_1v8_27c and 66.9 to 71.0 ms
+at ss_1v6_0c (0, 27 and 70 C), one restore on every step, against 61.6 to
+73.0 and 75.6 to 77.6 ms with the trapezoidal rule (datasheet, run S2).
+
+Starting the bench from its operating point, which would skip the restore
+after power-up, was tried and dropped: ngspice's dynamic gmin stepping
+failed at ff_2v0_70c and 0 C, and true gmin stepping took about 3 minutes,
+longer than the restore that it saves. The first try showed a fault of the
+sequencer's simulation view instead: with en high at the operating point,
+hold rose 2 ns into the transient and the channel ran a whole restore.
+ngspice's event printout showed the d_or gate that joined rstn with the
+operating-point hold starting the transient at 0 and rising only after
+its 1 ns delay, while both of its inputs were already 1, so the logic saw a
+reset. The two are now joined by a behavioural source on the analog side,
+whose bridge is right from the first time point. The new idle bench (20 ms
+from the operating point with en high, tt_1v8_27c) reads no restore and
+the old view one restore with out moved by 10 mV; it is the configuration's
+own row idle_from_op, and the planted fault sequencer_reset_gate puts the
+gate back. No other bench starts a transient from an operating point with
+en high, so no figure of the channel moved: at tt_1v8_27c the channel bench
+still reads 39.845 dB and the wake bench 33.8 us.

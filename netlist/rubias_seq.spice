@@ -6,7 +6,7 @@
 * ---------------------------------------------------------------- input bridges
 * One threshold with no band between in_low and in_high: an unknown level on
 * clk would reach the logic as two rising edges (0 to x, then x to 1).
-ain   [%vd(clk vss) %vd(rstn vss) %vd(over vss)] [clk_d rstn_d over_d] seq_in
+ain   [%vd(clk vss) %vd(rstq vss) %vd(over vss)] [clk_d rstq_d over_d] seq_in
 .model seq_in adc_bridge(in_low=0.8 in_high=0.8)
 
 * ---------------------------------------------------------------- reset at the operating point
@@ -19,11 +19,13 @@ ain   [%vd(clk vss) %vd(rstn vss) %vd(over vss)] [clk_d rstn_d over_d] seq_in
 * failures (Rubias design failures, 1.23). So the logic's reset is
 * held high while the operating point is solved and follows rstn from 2 ns
 * on, where a level held low since the start reaches it as a falling edge.
+* The two are joined on the analog side: a d_or gate starts a transient at
+* 0 and rises only after its delay, so with en high at the operating point
+* the logic saw a reset pulse at 1 ns and went to HOLD (Rubias design
+* failures, 1.27). The bridge's output is right from the first time point.
 * This source is of the simulation view only.
 vopn  opn    vss  pwl(0 1.8 1n 1.8 2n 0)
-aopn  [%vd(opn vss)] [opn_d] seq_in
-aor   [rstn_d opn_d] rstq_d seq_or
-.model seq_or d_or
+bor   rstq   vss  v = max(v(rstn, vss), v(opn, vss))
 
 * ---------------------------------------------------------------- logic
 * The Verilator model of rtl/rubias_seq_cosim.v takes one vector each way,

@@ -185,7 +185,9 @@ rstn is en AND ready, where ready rises once vref is up, so the channel
 passes through HOLD and TRACK after every power-up and every rise of en,
 whether en rose before or after the supply. With en low, sleep clamps the
 window's and the oscillator's bias, holds over and clk low and resets the
-sequencer into HOLD. At an operating point the simulation view is in IDLE.
+sequencer into HOLD. At an operating point the simulation view is in IDLE,
+and a transient that starts there with en high stays in IDLE (idle bench,
+row idle_from_op of the configuration).
 The oscillator's period of 2 ms, rather than the plan's 1 ms with twice
 the counts, gives the same hold, release and qualifying times with half the
 edges that every transient of the channel must resolve (Rubias design
