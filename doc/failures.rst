@@ -718,7 +718,9 @@ noted:
 - the bench to 1.0 s (power-up, the 300 mV step and its restore), 150 us
   cap: 88 s with Gear and 173 s with the trapezoidal rule, both run side by
   side; the first restore after the step (hold above 0.9 V) came 57.9 and
-  59.8 ms after it;
+  59.8 ms after it, against 58.4 and 61.0 ms with a 10 us cap (385 and
+  391 s), so the cap moves the time by 0.5 ms with Gear and 1.1 ms with the
+  trapezoidal rule, and the two methods differ by 2.5 ms at 10 us;
 - the window cut (the planted fault) over the whole 2.8 s with Gear: 77,194
   Newton iterations, 24,597 time points, 66 s of analysis; the same deck
   to 1.0 s took 93,881 iterations with the trapezoidal rule and 49,451 with
@@ -748,3 +750,37 @@ own row idle_from_op, and the planted fault sequencer_reset_gate puts the
 gate back. No other bench starts a transient from an operating point with
 en high, so no figure of the channel moved: at tt_1v8_27c the channel bench
 still reads 39.845 dB and the wake bench 33.8 us.
+
+1.28 The window's latch reset within one Gear step
+--------------------------------------------------
+
+Run S3 on commit bd7202c (overload bench with the Gear method and a
+150 us cap) missed overload_recovery at tt_1v8_27c and 70 C: the 50 mV
+step back at 2.2 s fired no restore, and out read 599.99 ms against the
+500 ms row. The other three steps there, and every step at 0 and 27 C and
+at ss_1v6_0c, restored once within 58 to 71 ms. A second signoff run of
+the same deck, and the deck alone with signoff's start-up file (one
+thread), gave the same miss; the deck alone on ngspice's default threads
+missed the 300 mV step back instead, so the fault moves with rounding.
+
+The saved nodes of the window showed the cause. The step back drives out
+to 1.75 V, the pseudo-resistor brings x back to ref within 1 ms, and out
+relaxes towards ref while the window holds over high and the oscillator
+runs through QUALIFY. 11.6 ms after the step, out passed back through the
+trip threshold (0.986 V, 386 mV above ref), and in one time step of
+1.5 us outside fell from 1.8 V to 0 while the latch went with it: q from
+1.8 V to 0 and qb from 0 to 1.05 V. No current in the circuit does that:
+q's three pull-downs are gated by inside, sleep and qb, all at 0 V
+before the step. The latch's two stable states are both solutions of that
+step, and its 5 fF nodes carry too little charge over a microsecond step
+to hold Newton's iteration in the first. The sequencer saw over fall,
+went back to IDLE, and out settled on the pseudo-resistor alone.
+
+The same deck with the trapezoidal rule, run beside it, held the latch
+through the crossing and restored every step at 0, 27 and 70 C (longest
+step 62.1, 62.1 and 71.1 ms), in 320 s against Gear's 194 s. The overload
+bench is back on the trapezoidal rule, as on commit b7cc204, where CI
+passed, and CI keeps its longer time. That rule has read every such
+crossing correctly in the runs so far; that is evidence, not proof, and a
+latch whose state does not hang on the step size stays a design item for
+the window.
