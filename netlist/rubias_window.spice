@@ -128,27 +128,30 @@ xc4o  c4     c4m    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 
 xc4n  outsiden c4     vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain stage
 
 * ---------------------------------------------------------------- latch
-* Two NOR gates of the comparators' kind, NMOS inputs against a unit load:
-* outside (out beyond a trip threshold) sets q, and inside (out within both
-* release thresholds) or sleep resets it. No node floats in any state.
-* Static CMOS gates were tried first: the floating nodes of their series
-* stacks let ngspice land the latch in the wrong state within one long
-* step, and a ratioed latch with a weak keeper sat on its balance point.
+* Two NOR gates of the comparators' kind, NMOS inputs against a load of
+* ten units: outside (out beyond a trip threshold) sets q, and inside (out
+* within both release thresholds) or sleep resets it. No node floats in any
+* state. Static CMOS gates were tried first: the floating nodes of their
+* series stacks let ngspice land the latch in the wrong state within one
+* long step, and a ratioed latch with a weak keeper sat on its balance
+* point. With loads of one unit, q and qb were held by 1 nA alone, and
+* the latch fell into its reset state within one step as out passed back
+* through a trip threshold in QUALIFY (Rubias design failures, 1.28).
 xon   outside outsiden vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
 xop   outside outsiden vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
 
 * q = nor(inside, sleep, qb)
-xqp   q      pbias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit load
+xqp   q      pbias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten units, 10 nA holds q
 xq1n  q      inside vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
 xq2n  q      sleep  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
 xq3n  q      qb     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
 
 * qb = nor(outside, q)
-xbp   qb     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit load
+xbp   qb     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten units, 10 nA holds qb
 xb1n  qb     outside vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
 xb2n  qb     q      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
 
-* q rises on a unit of current over microseconds, so two inverters square
+* q rises on ten units of current over microseconds, so two inverters square
 * it for the sequencer's bridge.
 xo1n  qn     q      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
 xo1p  qn     q      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
