@@ -30,7 +30,10 @@ vout    outsrc 0  dc 0.6 pwl(0 0.6 20m 0.6 120m 1.2 220m 0.6 320m 0 420m 0.6
 rout    outsrc out 1k
 
 * ---------------------------------------------------------------- window
-xdut    vddw 0 sleep ref out vbpc over rubias_window
+* runp and idle low: the latch alone, as in IDLE before over rises. With
+* the sequencer running they hold qb low, which leaves both thresholds where
+* they are.
+xdut    vddw 0 sleep ref out vbpc 0 0 over rubias_window
 * over drives the sequencer's input, a few gate pins and their wire.
 cover   over   0  10f
 

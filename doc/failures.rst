@@ -778,9 +778,54 @@ went back to IDLE, and out settled on the pseudo-resistor alone.
 
 The same deck with the trapezoidal rule, run beside it, held the latch
 through the crossing and restored every step at 0, 27 and 70 C (longest
-step 62.1, 62.1 and 71.1 ms), in 320 s against Gear's 194 s. The overload
-bench is back on the trapezoidal rule, as on commit b7cc204, where CI
-passed, and CI keeps its longer time. That rule has read every such
-crossing correctly in the runs so far; that is evidence, not proof, and a
-latch whose state does not hang on the step size stays a design item for
-the window.
+step 62.1, 62.1 and 71.1 ms), in 320 s against Gear's 194 s, and the
+overload bench went back to the trapezoidal rule (commit 2631a3d).
+
+That did not cure it. On that commit the bench with 10 mV steps, at
+tt_1v8_27c and 70 C, fired no restore on the step back at 1.0 s and on
+the step at 1.6 s, and read 599.9 ms. Both times the latch fell within one
+150 us step as out passed a trip threshold in QUALIFY, with inside at 0 V
+before and after: q from 1.8 V to 0.32 V while outside fell, and from
+1.8 V to 0 once outside had fallen. So the latch's state hung on the
+step size with either rule. Two copies of that deck, run alone with
+signoff's start-up file, each restored all four steps: one with 50 fF on
+q and qb instead of the 5 fF wire estimate (a test of the cause only), and
+one with the two loads of q and qb made ten units (10 nA) instead of
+one. The Gear deck of the 50 mV miss with the ten-unit loads restored all
+four steps as well. A latch held by 1 nA against nodes of a few fF has
+almost no conductance to keep Newton's iteration in its basin, and the
+same weakness would leave it open to coupling in silicon.
+
+The latch's loads became ten units (commit 61afe70). The window draws
+about 9 nA more while reset (q's load flows into inside's pull-down): 47.0,
+40.8 and 53.6 nA at tt_1v8_27c, ss_1v6_0c and ff_2v0_70c in the window
+bench. That was not enough. On that commit the overload bench with the
+trapezoidal rule missed the 50 mV step back at ss_1v6_0c and 70 C, where
+in one 13 us step, with outside already low and inside at 0 V, q fell from
+1.6 V to 0.40 V and qb rose to 0.47 V; after it, q and over alternated
+between about 0.2 mV and 0 from one time point to the next, the
+trapezoidal rule's ringing. With Gear the same commit missed the 50 mV
+step back at ff_2v0_70c and 70 C.
+
+The fix that stands removes the second state while it matters. The
+sequencer needs the latch's memory only in QUALIFY, or in IDLE once over
+has risen and run with it; both are runp high with neither hold nor track
+(idle). There two series nfets on runp and idle now hold qb low, so q is
+not(inside) alone: over stays high until out comes within a release
+threshold, as the latch kept it, and falls there, but no step can land in
+a second state, since there is none. In HOLD and TRACK, and in IDLE before
+over rises, the latch is as it was, and the sequencer's logic is
+unchanged. The window bench ties runp and idle low and reads the same
+thresholds (385.3 mV trip and 127.4 mV release above ref at tt_1v8_27c).
+
+With the clamp, run side by side on one copy each: the overload bench
+with Gear restored every step once at all nine corner and temperature
+points, and so did the bench with 10 mV steps at tt_1v8_27c; the
+longest steps read 57.9 to 60.2 ms at tt_1v8_27c, 67.0 to 71.0 ms at
+ss_1v6_0c and 47.4 to 50.1 ms at ff_2v0_70c, each step within about 2 ms
+of the others at its point. With the trapezoidal rule the same steps
+scattered more (57.8 to 68.7 ms at tt_1v8_27c alone), and at ff_2v0_70c
+and 0 C all four steps read 600 ms although each fired one restore: out
+did not stay within 20 mV of its rest level. That was not looked into
+further. The overload bench runs with Gear again, which also takes
+about half the time.

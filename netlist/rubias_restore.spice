@@ -56,10 +56,12 @@ xi1n  idle   active vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=
 
 * ---------------------------------------------------------------- window and clock
 * The window on out (rubias_window.spice) raises over beyond about
-* ref +- 0.38 V and drops it within about ref +- 0.13 V. The oscillator
-* (rubias_clock.spice) clocks the sequencer, about 2 ms a period, only while
-* run is high. Both take their currents from the bias core and sleep with en.
-xwin  vdd    vss    sleep  ref    out    vbpc   over   rubias_window
+* ref +- 0.38 V and drops it within about ref +- 0.13 V; while the
+* oscillator runs outside HOLD and TRACK, over is simply out beyond a
+* release threshold. The oscillator (rubias_clock.spice) clocks the
+* sequencer, about 2 ms a period, only while run is high. Both take their
+* currents from the bias core and sleep with en.
+xwin  vdd    vss    sleep  ref    out    vbpc   runp   idle   over   rubias_window
 xclk  vdd    vss    sleep  runp   vref   vbpc   vbn    clk    rubias_clock
 
 * ---------------------------------------------------------------- T-switch

@@ -1,7 +1,7 @@
 * ============================================================================
 * rubias_window.spice - output window on out with hysteresis
 * ============================================================================
-.subckt rubias_window vdd vss sleep ref out vbpc over
+.subckt rubias_window vdd vss sleep ref out vbpc runp idle over
 
 * Every threshold is a whole number of steps of VSG between a pfet_01v8 at
 * unit density and one 12 (high side) or 14 (low side) times sparser, as
@@ -150,6 +150,17 @@ xq3n  q      qb     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=
 xbp   qb     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten units, 10 nA holds qb
 xb1n  qb     outside vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
 xb2n  qb     q      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
+
+* While the oscillator runs with the sequencer in neither HOLD nor TRACK
+* (QUALIFY, or IDLE once over has risen), runp and idle hold qb low, so q
+* is not(inside) alone: over stays high until out comes within a release
+* threshold, as the latch would keep it, but there is no second state to
+* fall into as out passes back through a trip threshold. With loads of ten
+* units, the latch still fell into its reset state there within one step
+* at ss_1v6_0c and ff_2v0_70c and 70 C (Rubias design failures, 1.28).
+* In HOLD and TRACK, and in IDLE before over rises, the latch is as above.
+xkr1  qb     runp   qk     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
+xkr2  qk     idle   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
 
 * q rises on ten units of current over microseconds, so two inverters square
 * it for the sequencer's bridge.

@@ -60,7 +60,7 @@ subcircuit in netlist/.
 | OTA | rubias_ota | vdd vss inp inn out tail vbpc vbn vbnc |
 | feedback network | rubias_feedback | vss in inn out |
 | restore (analog part) | rubias_restore | vdd vss en ref inn out vref vbpc vbn hold track run rstn clk over |
-| output window | rubias_window | vdd vss sleep ref out vbpc over |
+| output window | rubias_window | vdd vss sleep ref out vbpc runp idle over |
 | gated oscillator | rubias_clock | vdd vss sleep run vref vbpc vbn clk |
 | restore sequencer | rubias_seq (rtl/rubias_seq.sv; netlist/rubias_seq.spice is its d_cosim view) | vdd vss rstn clk over hold track run |
 | channel | rubias | vdd vss en in ref out |
@@ -163,7 +163,11 @@ cycles of a gated oscillator.
 - Window. rubias_window compares out with ref through subthreshold
   source-follower chains in steps of n*UT*ln(K), which track temperature
   as the thresholds should. over rises beyond about ref +- 0.38 V and falls
-  within about ref +- 0.13 V, and the window draws nothing from ref.
+  within about ref +- 0.13 V, and the window draws nothing from ref. A
+  latch keeps over between the two; once the oscillator runs outside HOLD
+  and TRACK (runp and idle high), two series nfets hold its second node
+  low, so over is then out beyond a release threshold, with no second
+  state for a simulator step to land in (Rubias design failures, 1.28).
 - Oscillator. rubias_clock ramps two 1 pF MIM capacitors in turn on
   I_P/256 up to vref, a period of about 2 ms, and runs only while run is
   high.
