@@ -107,19 +107,19 @@ restore's are in section 7. Each figure is marked by its source:
 
 - extracted: transistor simulation with the extracted bias core and the
   other blocks as schematics (the amplifier and feedback network before
-  the restore, in R1 to R5; with the restore, in R6), or of the extracted
+  the restore, in R1 to R5; with the restore, in R10), or of the extracted
   core alone (R2),
 - schematic: transistor simulation with every block as a schematic,
 - model: the Python model of section 8, fed by block simulations at the
   same corner.
 
 Unless noted, the figures come from the ``signoff run
-signoff/rubias.toml`` of ``.ci/run`` on a clean clone of commit c9e7c97
-(run R6), which simulates the extracted bias core with the amplifier, the
+signoff/rubias.toml`` of ``.ci/run`` on a clean clone of commit 1a1d4d5
+(run R10), which simulates the extracted bias core with the amplifier, the
 feedback network and the restore as schematics. Its verdict was SIGNOFF
 OPEN: every failed item is in signoff/pending, namely signal_shift (section
-7.2) and bandwidth_mismatch, whose 3 sigma was not computed because 4 of the
-ac bench's 279 runs, all at 0 C, ended with no operating point (Rubias
+7.2) and bandwidth_mismatch, whose 3 sigma was not computed because 5 of the
+ac bench's 270 mismatch runs, all at 0 C, ended with no operating point (Rubias
 design failures, section 1.23). Signoff's own table marks every row of this
 configuration "schematic", because the configuration is of kind models,
 although its benches simulate the extracted bias core. The worst figure is
@@ -141,69 +141,69 @@ over 0, 27 and 70 C. Mismatch figures are over 30 fixed-seed samples.
      - 2.014 uA
      - 3.2% (1.949 uA at ss_1v6_0c, 2.079 uA at ff_2v0_70c)
      - sigma/mean 2.10% at tt
-     - extracted, R6
+     - extracted, R10
    * - tail current, process and 0 to 70 C (stretch)
      - within 10%
      - 2.014 uA
      - 7.4% (1.896 uA at ss_1v6_0c and 0 C, 2.162 uA at ff_2v0_70c and 70 C)
      -
-     - extracted, R6
+     - extracted, R10
    * - upper -3 dB bandwidth
      - 3 to 8 kHz
      - 4.69 kHz
      - 3.99 kHz at ss_1v6_0c and 70 C, highest 5.55 kHz at ff_2v0_70c
        and 0 C
-     - not measured in R6 (see above); 3 sigma band 4.44 to 5.01 kHz at
+     - not measured in R10 (see above); 3 sigma band 4.44 to 5.01 kHz at
        tt in R1, before the restore
-     - extracted, R6
+     - extracted, R10
    * - gain at 100 Hz
      - 39.5 to 40.5 dB
      - 39.90 dB
      - 39.90 dB at ss_1v6_0c
      - sigma 0.004 dB at tt (R3)
-     - extracted, R6
+     - extracted, R10
    * - input-referred noise, 1 Hz to 1 kHz, from .noise
      - below 8 uVrms
      - 3.96 uVrms
      - 4.02 uVrms at ff_2v0_70c
      -
-     - extracted, R6
+     - extracted, R10
    * - output offset from ref
      - within 20 mV at 3 sigma, tt
-     - -3.65 to 9.91 mV at 3 sigma
+     - -3.51 to 9.67 mV at 3 sigma
      - tt only
      - 30 samples
-     - extracted, R6
+     - extracted, R10
    * - supply rejection at 100 Hz, input-referred
      - at least 40 dB
      - 70.0 dB
      - 69.0 dB at ff_2v0_70c
      -
-     - extracted, R6
+     - extracted, R10
    * - supply power
      - below 20 uW at tt
      - 8.56 uW
      - tt only
      -
-     - extracted, R6
+     - extracted, R10
    * - gain in transient, 1 mV at 100 Hz
      - 39.5 to 40.5 dB
-     - 39.85 dB
+     - 39.84 dB
      - 39.76 dB at ff_2v0_70c
      -
-     - extracted, R6
+     - extracted, R10
    * - phase margin with load
      - at least 55 deg
      - 89.8 deg
      - 89.7 deg at ff_2v0_70c
      -
-     - extracted, R6
+     - extracted, R10
    * - reference settling after a 10 us supply ramp, in the channel
      - within 200 us
      - 42.1 us
      - 43.2 us at ff_2v0_70c
      -
-     - extracted, R6
+     - extracted, R10
    * - reference settling, bias core alone
      - within 200 us
      - 34.5 us
@@ -215,18 +215,18 @@ over 0, 27 and 70 C. Mismatch figures are over 30 fixed-seed samples.
      - 0.91%
      - 0.93% at ss_1v6_0c
      -
-     - model, R6
+     - model, R10
    * - model against .noise, integrated noise (stretch)
      - within 1 dB
      - 0.05 dB
      - 0.05 dB at ff_2v0_70c
      -
-     - model, R6
+     - model, R10
 
 The restore's rows (input_range, signal_shift, overload_recovery,
 swing_restores, ref_draw, the power-down and wake rows and the sequencer's)
 are in section 7. The offset's 3 sigma grew from -1.36 to 3.01 mV in R1 to
--3.65 to 9.91 mV (mean 3.1 mV, sigma 2.3 mV). The cause has not been
+-3.51 to 9.67 mV (mean 3.1 mV, sigma 2.2 mV). The cause has not been
 separated; the restore's switches on x and the 12 fF balance capacitor on
 the pseudo-resistor's well are what changed at x since R1.
 
@@ -243,6 +243,7 @@ R5     ``make plots``, commit 03e00e7
 R6     ``.ci/run`` (``signoff run signoff/rubias.toml``), commit c9e7c97
 R8     ``make mismatch``, commit 0d060ef
 R9     ``make plots``, commit e22e53c
+R10    ``.ci/run`` (``signoff run signoff/rubias.toml``), commit 1a1d4d5
 =====  ======================================================================
 
 R8 and R9 ran on the netlists of R6 with the Gear integration that was
@@ -303,12 +304,17 @@ ff_2v0_70c    0.238 mHz  7.51 mHz   0.834 Hz
 
 The figures of this section come from ``signoff sim signoff/rubias.toml
 BENCH --corner CORNER`` runs of the schematic restore with the extracted
-bias core, run one bench at a time. Run S1 used the netlists of this
-section with the earlier simulator settings (swing at 20 us steps, overload
-at 50 us, ngspice's default charge tolerance); run S2 is the swing and
-overload benches on the commit that carries this section, with the
-configuration's current settings (50 and 150 us, chgtol = 1e-16; Rubias
-design failures, section 1.22). The model does not cover the restore.
+bias core, run one bench at a time. Run S1 used earlier netlists with
+earlier simulator settings (swing at 20 us steps, overload at 50 us,
+ngspice's default charge tolerance); its figures stand below only where
+the later changes do not reach them (the oscillator and the window's
+thresholds). Run S3 is the overload, swing, window, wake and shutdown
+benches on the netlists and benches of commit 1a1d4d5, with the
+configuration's settings (50 us steps for the swing, 150 us and the Gear
+method for the overload, chgtol = 1e-16; Rubias design failures, sections
+1.22 and 1.28), where the window's latch is held by ten units and cannot
+fall while the sequencer qualifies a step. The model does not cover the
+restore.
 
 7.1 Restore
 -----------
@@ -319,8 +325,7 @@ holds x on out and releases it, and rubias_seq counts the time of each
 phase in cycles of a gated oscillator (README, section 1.4). The oscillator
 and the window, each alone on the bias core (clock and window benches,
 the oscillator with the sequencer's 23 fF clock load), give in run S1
-(run S2's settings at tt_1v8_27c and 27 C: 1.935 ms, 76.0 nA, +385.2 and
--375.3 mV, +127.5 and -124.5 mV):
+(the window's thresholds of run S3 follow the table):
 
 ==========  ====  ========  =======  =================  =================
 corner      temp  period    running  trip, + and -      release, + and -
@@ -338,15 +343,20 @@ Over 30 fixed-seed mismatch samples at ss_1v6_0c and 0 C, the trip
 thresholds read 361.5 to 395.4 mV above ref (sigma 8.3 mV) and 357.6 to
 401.7 mV below it (sigma 10.8 mV), and the release thresholds 111.0 to
 132.0 mV above (sigma 5.0 mV) and 110.5 to 141.0 mV below (sigma 7.4 mV).
-The window draws 38 to 49 nA, the oscillator nothing measurable while
+The thresholds of run S3 (window bench, tt_1v8_27c at 27 C) are +385.6,
+-375.6, +127.4 and -123.9 mV, within 0.6 mV of S1's. In S3 the window
+draws 47.0, 40.8 and 53.6 nA at tt_1v8_27c, ss_1v6_0c and ff_2v0_70c at
+the corners' own temperatures, of which the latch's loads of ten units
+take about 10 nA, and the oscillator nothing measurable while
 stopped (at most 31 pA at ff_2v0_70c and 70 C), and its duty is 50%. Its
 edges take 63 ns to 1.6 us from 10 to 90%.
 
 The phases are counts of that period, so their times follow it: at the
 periods above, HOLD (2 cycles, 1.5 after a reset, since the oscillator's
 first edge comes half a period after it starts) lasts 2.4 to 4.7 ms, TRACK
-(100 cycles) 160 to 235 ms, and QUALIFY (32 cycles) 51 to 75 ms, which is
-the time that out must stay beyond a trip threshold before a restore.
+(100 cycles) 160 to 235 ms, and QUALIFY (32 cycles) 51 to 75 ms, the time
+for which out, once beyond a trip threshold, must stay beyond the release
+threshold on that side before a restore.
 
 7.2 Signal range
 ----------------
@@ -358,27 +368,31 @@ against the same run without the sine:
 ====================  ====  ======  ==========  ========
 corner and amplitude  temp  THD     mean shift  restores
 ====================  ====  ======  ==========  ========
-tt_1v8_27c, 1 mV      27 C  0.018%  +0.69 mV    0
-tt_1v8_27c, 2.5 mV    0 C   0.076%  +3.84 mV    0
-tt_1v8_27c, 2.5 mV    27 C  0.089%  +3.66 mV    0
-tt_1v8_27c, 2.5 mV    70 C  0.201%  +3.65 mV    0
-tt_1v8_27c, 4 mV      27 C  2.32%   +5.21 mV    0
-ss_1v6_0c, 2.5 mV     0 C   0.081%  +4.82 mV    0
-ss_1v6_0c, 2.5 mV     27 C  0.088%  +4.75 mV    0
-ss_1v6_0c, 2.5 mV     70 C  0.184%  +13.06 mV   0
-ff_2v0_70c, 2.5 mV    0 C   0.069%  +2.71 mV    0
-ff_2v0_70c, 2.5 mV    27 C  0.088%  +2.38 mV    0
-ff_2v0_70c, 2.5 mV    70 C  0.219%  -5.22 mV    0
+tt_1v8_27c, 1 mV      0 C   0.023%  +0.61 mV    0
+tt_1v8_27c, 1 mV      27 C  0.021%  +0.68 mV    0
+tt_1v8_27c, 1 mV      70 C  0.091%  +3.28 mV    0
+tt_1v8_27c, 2.5 mV    0 C   0.074%  +3.84 mV    0
+tt_1v8_27c, 2.5 mV    27 C  0.088%  +3.65 mV    0
+tt_1v8_27c, 2.5 mV    70 C  0.200%  +3.63 mV    0
+tt_1v8_27c, 4 mV      0 C   1.36%   +10.56 mV   0
+tt_1v8_27c, 4 mV      27 C  2.32%   +5.16 mV    0
+tt_1v8_27c, 4 mV      70 C  4.67%   -15.40 mV   0
+ss_1v6_0c, 2.5 mV     0 C   0.080%  +4.82 mV    0
+ss_1v6_0c, 2.5 mV     27 C  0.089%  +4.75 mV    0
+ss_1v6_0c, 2.5 mV     70 C  0.184%  +13.04 mV   0
+ff_2v0_70c, 2.5 mV    0 C   0.071%  +2.71 mV    0
+ff_2v0_70c, 2.5 mV    27 C  0.087%  +2.39 mV    0
+ff_2v0_70c, 2.5 mV    70 C  0.219%  -5.21 mV    0
 ====================  ====  ======  ==========  ========
 
-At 4 mV the output's peaks (388 mV from ref) reach the window's trip
-threshold, but out passes back through the release band every half period,
-so QUALIFY never completes and no restore fires. The 2.5 mV rows come from
-run S2; the 1 and 4 mV points ran at tt_1v8_27c and 27 C only, in run S1,
-with 20 us steps and ngspice's default charge tolerance, where the 2.5 mV
-points read within 0.01% of THD and 0.05 mV of shift of S2's. The mean shift at 70 C misses the
-signal_shift row at ss_1v6_0c and ff_2v0_70c: the pseudo-resistor
-rectifies the output swing (Rubias design failures, section 1.24).
+All rows come from run S3. At 4 mV the output's peaks (391 and 388 mV from
+ref at 0 and 27 C) reach the window's trip threshold, but out passes back
+through the release band every half period, so QUALIFY never completes and
+no restore fires; at 70 C they stay at 379 mV, below it. The 4 mV rows
+are beyond the input_range row's 2.5 mV, and their THD and shift say
+what a user sees there. The mean shift at 70 C misses the signal_shift row
+at ss_1v6_0c and ff_2v0_70c: the pseudo-resistor rectifies the output
+swing (Rubias design failures, section 1.24).
 
 The output rests at ref, 0.6 V, which leaves about 0.25 V of linear swing
 below it at ss_1v6_0c and 0 C, where the output stage reaches down to about
@@ -400,20 +414,20 @@ from ref over the three temperatures.
 ==========  =======  =======  =======  ========
 corner      0 C      27 C     70 C     from ref
 ==========  =======  =======  =======  ========
-tt_1v8_27c  61.6 ms  62.3 ms  73.0 ms  34.1 pA
-ss_1v6_0c   77.6 ms  75.6 ms  75.7 ms  31.5 pA
-ff_2v0_70c  53.0 ms  51.9 ms  52.6 ms  36.4 pA
+tt_1v8_27c  59.6 ms  57.9 ms  60.2 ms  33.9 pA
+ss_1v6_0c   71.0 ms  69.1 ms  67.0 ms  31.5 pA
+ff_2v0_70c  50.1 ms  47.4 ms  47.4 ms  36.1 pA
 ==========  =======  =======  =======  ========
 
-These are from run S2. The 10 mV steps and the planted fault below ran in
-run S1, with 50 us steps, where the table read 65.5, 65.4 and 68.2 ms at
-tt_1v8_27c.
+These are from run S3. At each point the four steps lie within about
+2 ms of one another, since the time to a restore is a count of the
+oscillator's period whatever the step (section 7.1).
 
-The same bench with 10 mV steps (tt_1v8_27c, 27 C) saturated the output on
-each step, fired one restore each, and recovered within 62 to 64 ms, with
-0.3 pA from ref. With the window's output cut (planted fault
-overload_window_cut) every point at tt_1v8_27c read 600 ms, the whole
-window, against the 500 ms row.
+The same bench with 10 mV steps (tt_1v8_27c, S3) drove the output beyond
+the window on each step, fired one restore each, and recovered within
+57.8 to 60.1 ms at 0, 27 and 70 C, with 0.3 pA from ref. With the
+window's output cut (planted fault overload_window_cut) every point at
+tt_1v8_27c read 600 ms, the whole window, against the 500 ms row.
 
 7.4 Power-down and wake
 -----------------------
@@ -424,13 +438,17 @@ undefined in power-down. When en rises the reference starts as at power-up,
 and once vref is up the sequencer passes through HOLD and TRACK.
 
 =======================================================  =========
-figure (tt_1v8_27c, S1)                                   value
+figure (tt_1v8_27c, S3)                                   value
 =======================================================  =========
-supply current with en low                               30.4 pA
+supply current with en low                               31.2 pA
 current into ref with en low                             2.6 pA
-vref within 1% after en rises, worst of three wakes      33.5 us
+vref within 1% after en rises, worst of three wakes      33.9 us
 100 Hz gain 30 to 50 ms after the last en rise           39.87 dB
 =======================================================  =========
+
+R10 gives the same rows at the other corners: with en low 6.9 pA at
+ss_1v6_0c and 763 pA at ff_2v0_70c, and after en rises 30.8 and 38.4 us
+and 39.85 and 39.78 dB.
 
 8 Model
 =======

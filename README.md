@@ -203,7 +203,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the figures
 that an integrator needs, with their plots, the model's comparison with the
 transistors, the lower corner, the restore and the area. Unless noted, the
 table below comes from the `signoff run signoff/rubias.toml` of `.ci/run`
-on a clean clone of commit c9e7c97 (R6), which simulates the extracted bias
+on a clean clone of commit 1a1d4d5 (R10), which simulates the extracted bias
 core with the OTA, the feedback network and the restore as schematics, and
 ended in SIGNOFF OPEN: what failed is all in signoff/pending. Signoff's own
 table marks these rows "schematic" because the configuration is of kind
@@ -214,20 +214,20 @@ in the datasheet's section 7.
 
 | row | limit | tt_1v8_27c, 27 C | worst, where | mismatch spread | source, run |
 |---|---|---|---|---|---|
-| tail current, process spread at 27 C and 1.8 V | within 20% | 2.014 uA | 3.2% (1.949 uA at ss_1v6_0c, 2.079 uA at ff_2v0_70c) | sigma/mean 2.10% at tt | extracted, R6 |
-| tail current, process and 0 to 70 C (stretch) | within 10% | 2.014 uA | 7.4% (1.896 uA at ss_1v6_0c and 0 C, 2.162 uA at ff_2v0_70c and 70 C) | | extracted, R6 |
-| upper -3 dB bandwidth | 3 to 8 kHz | 4.69 kHz | 3.99 kHz at ss_1v6_0c and 70 C, highest 5.55 kHz at ff_2v0_70c and 0 C | not measured in R6: 4 of 279 runs at 0 C had no operating point | extracted, R6 |
-| gain at 100 Hz | 39.5 to 40.5 dB | 39.90 dB | 39.90 dB at ss_1v6_0c | sigma 0.004 dB at tt (R3) | extracted, R6 |
-| input-referred noise, 1 Hz to 1 kHz, from .noise | below 8 uVrms | 3.96 uVrms | 4.02 uVrms at ff_2v0_70c | | extracted, R6 |
-| output offset from ref | within 20 mV at 3 sigma, tt | -3.65 to 9.91 mV at 3 sigma | tt only | 30 samples | extracted, R6 |
-| supply rejection at 100 Hz, input-referred | at least 40 dB | 70.0 dB | 69.0 dB at ff_2v0_70c | | extracted, R6 |
-| supply power | below 20 uW at tt | 8.56 uW | tt only | | extracted, R6 |
-| gain in transient, 1 mV at 100 Hz | 39.5 to 40.5 dB | 39.85 dB | 39.76 dB at ff_2v0_70c | | extracted, R6 |
-| phase margin with load | at least 55 deg | 89.8 deg | 89.7 deg at ff_2v0_70c | | extracted, R6 |
-| reference settling after a 10 us supply ramp, in the channel | within 200 us | 42.1 us | 43.2 us at ff_2v0_70c | | extracted, R6 |
+| tail current, process spread at 27 C and 1.8 V | within 20% | 2.014 uA | 3.2% (1.949 uA at ss_1v6_0c, 2.079 uA at ff_2v0_70c) | sigma/mean 2.10% at tt | extracted, R10 |
+| tail current, process and 0 to 70 C (stretch) | within 10% | 2.014 uA | 7.4% (1.896 uA at ss_1v6_0c and 0 C, 2.162 uA at ff_2v0_70c and 70 C) | | extracted, R10 |
+| upper -3 dB bandwidth | 3 to 8 kHz | 4.69 kHz | 3.99 kHz at ss_1v6_0c and 70 C, highest 5.55 kHz at ff_2v0_70c and 0 C | not measured in R10: 5 of 270 mismatch runs at 0 C had no operating point | extracted, R10 |
+| gain at 100 Hz | 39.5 to 40.5 dB | 39.90 dB | 39.90 dB at ss_1v6_0c | sigma 0.004 dB at tt (R3) | extracted, R10 |
+| input-referred noise, 1 Hz to 1 kHz, from .noise | below 8 uVrms | 3.96 uVrms | 4.02 uVrms at ff_2v0_70c | | extracted, R10 |
+| output offset from ref | within 20 mV at 3 sigma, tt | -3.51 to 9.67 mV at 3 sigma | tt only | 30 samples | extracted, R10 |
+| supply rejection at 100 Hz, input-referred | at least 40 dB | 70.0 dB | 69.0 dB at ff_2v0_70c | | extracted, R10 |
+| supply power | below 20 uW at tt | 8.56 uW | tt only | | extracted, R10 |
+| gain in transient, 1 mV at 100 Hz | 39.5 to 40.5 dB | 39.84 dB | 39.76 dB at ff_2v0_70c | | extracted, R10 |
+| phase margin with load | at least 55 deg | 89.8 deg | 89.7 deg at ff_2v0_70c | | extracted, R10 |
+| reference settling after a 10 us supply ramp, in the channel | within 200 us | 42.1 us | 43.2 us at ff_2v0_70c | | extracted, R10 |
 | reference settling, bias core alone | within 200 us | 34.5 us | 42.0 us at ff_2v0_70c | | extracted, R2 |
-| model against transistors, upper bandwidth | within 15% | 0.91% | 0.93% at ss_1v6_0c | | model, R6 |
-| model against .noise, integrated noise (stretch) | within 1 dB | 0.05 dB | 0.05 dB at ff_2v0_70c | | model, R6 |
+| model against transistors, upper bandwidth | within 15% | 0.91% | 0.93% at ss_1v6_0c | | model, R10 |
+| model against .noise, integrated noise (stretch) | within 1 dB | 0.05 dB | 0.05 dB at ff_2v0_70c | | model, R10 |
 
 The mismatch spread of every bench figure is in doc/mismatch.rst, written by
 `make mismatch`. Its latest record (commit 0d060ef) ran with the Gear
@@ -240,7 +240,7 @@ doc/crossing.rst). A row that misses, or a part of the specification that is
 not built, stands in signoff/pending with its figure and reason, and CI
 prints that list. It holds signal_shift, missed at 70 C at ss_1v6_0c and
 ff_2v0_70c after four recorded attempts (Rubias design failures, section 1.24),
-bandwidth_mismatch, which needs all 30 samples and lacks four at 0 C whose
+bandwidth_mismatch, which needs all 30 samples and lacks five at 0 C whose
 operating point ngspice does not find (section 1.23 there), and the three
 blocks not drawn yet.
 
@@ -254,19 +254,21 @@ Two commands do the whole set-up on a fresh machine and run the work.
 | `make test` | pytest of the measurement, model and layout code, `make layout`, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` checks the tools, then runs these two commands and prints
-signoff/pending. On a clean clone of commit c9e7c97 with an empty HOME it
-passed in 2293 s (38 minutes) on 8 cores: `signoff run signoff/rubias.toml`
-ended in SIGNOFF OPEN, with only the rows of signoff/pending failing, and
-`signoff run signoff/rubias_bias.toml` in SIGNOFF PASS. That is far from the
-10 minutes that CI should take. Most of it is the overload bench: its
-nine runs took 5 to 11 minutes each, and the planted faults 1025 s, most
-of it the nine overload_window_cut runs, two at a time at about 2 to 4
-minutes each. A 2.8 s transient with the oscillator running must resolve
-every edge (Rubias design failures, section 1.22). The whole ac
-bench, 279 runs, now takes about 3 minutes. Gear integration with the
-truncation tolerance that XSPICE lowers kept at 7 ran the overload bench in
-half the iterations, but failed the function row at ff_2v0_70c in CI and
-was dropped (section 1.26 there).
+signoff/pending. On a clean clone of commit 1a1d4d5 (R10) with an empty
+HOME, alone on the machine, it passed in 1150 s (19 minutes) on 8 cores:
+`signoff run signoff/rubias.toml` ended in SIGNOFF OPEN, with only the rows
+of signoff/pending failing, and `signoff run signoff/rubias_bias.toml` in
+SIGNOFF PASS. Its spec stage took 653 s and its seven planted faults
+458 s. Earlier clean runs took 2293 s on commit c9e7c97 and 2616 s on
+commit b7cc204, with the overload bench on the trapezoidal rule. That is
+still about twice the 10 minutes that CI should take. Most of it is the
+overload bench: a 2.8 s transient with the oscillator running must resolve
+every edge (Rubias design failures, section 1.22), and signoff gives each
+planted fault one of the eight cores, so the window cut runs its nine
+overload points one after another. The Gear method halves the bench's time
+against the trapezoidal rule (sections 1.27 and 1.28 there); it could be
+used only once the window's latch had no second state while the sequencer
+qualifies a step. The whole ac bench, 279 runs, takes about 3 minutes.
 
 The targets below are run by hand. Each writes only under build/, except the
 recorded runs, which rewrite their file in doc/.
