@@ -244,13 +244,15 @@ R6     ``.ci/run`` (``signoff run signoff/rubias.toml``), commit c9e7c97
 R8     ``make mismatch``, commit 0d060ef
 R9     ``make plots``, commit e22e53c
 R10    ``.ci/run`` (``signoff run signoff/rubias.toml``), commit 1a1d4d5
+R11    ``make mismatch``, commit 1a1d4d5
 =====  ======================================================================
 
 R8 and R9 ran on the netlists of R6 with the Gear integration that was
 tried for the configuration and dropped (Rubias design failures, section
-1.26). The figures taken from them here (the upper and lower corners and
-the tail current) come from operating points and ac analyses, which the
-integration does not touch, or from the bias bench's 1 ms transient.
+1.26). The figures taken from R9 here (the upper corners and the tail
+current) come from operating points and ac analyses, which the
+integration does not touch, or from the bias bench's 1 ms transient. R11
+replaces R8's record.
 
 5.1 Upper corner and tail current over temperature
 ---------------------------------------------------
@@ -288,15 +290,15 @@ conductance from x to out, which is the pseudo-resistor pair's, most of it
 the zero-bias junction conductance of the pair's drains (model bench); the
 idle restore's switches add no path from x to out. It grows about tenfold
 every 20 C. The mean over the fixed-seed samples at each corner is listed
-below (extracted, R8; at 0 C, 29, 28 and 29 of the 30 samples, the others
+below (extracted, R11; at 0 C, 29, 29 and 27 of the 30 samples, the others
 having no operating point, as in the bandwidth_mismatch row).
 
 ============  =========  =========  =========
 corner        0 C        27 C       70 C
 ============  =========  =========  =========
-tt_1v8_27c    0.208 mHz  6.51 mHz   0.725 Hz
-ss_1v6_0c     0.182 mHz  5.71 mHz   0.637 Hz
-ff_2v0_70c    0.238 mHz  7.51 mHz   0.834 Hz
+tt_1v8_27c    0.209 mHz  6.51 mHz   0.725 Hz
+ss_1v6_0c     0.185 mHz  5.71 mHz   0.637 Hz
+ff_2v0_70c    0.236 mHz  7.51 mHz   0.834 Hz
 ============  =========  =========  =========
 
 7 Restore, signal range and power-down
@@ -339,10 +341,10 @@ ff_2v0_70c  0 C   1.622 ms  81.2 nA  +390.3, -370.0 mV  +129.5, -122.7 mV
 ff_2v0_70c  70 C  1.598 ms  87.2 nA  +396.0, -376.1 mV  +131.1, -124.5 mV
 ==========  ====  ========  =======  =================  =================
 
-Over 30 fixed-seed mismatch samples at ss_1v6_0c and 0 C, the trip
-thresholds read 361.5 to 395.4 mV above ref (sigma 8.3 mV) and 357.6 to
-401.7 mV below it (sigma 10.8 mV), and the release thresholds 111.0 to
-132.0 mV above (sigma 5.0 mV) and 110.5 to 141.0 mV below (sigma 7.4 mV).
+Over 30 fixed-seed mismatch samples at ss_1v6_0c and 0 C (R11), the trip
+thresholds read 359.0 to 400.6 mV above ref (sigma 9.3 mV) and 361.8 to
+397.4 mV below it (sigma 9.5 mV), and the release thresholds 112.5 to
+135.1 mV above (sigma 5.2 mV) and 110.6 to 139.3 mV below (sigma 7.6 mV).
 The thresholds of run S3 (window bench, tt_1v8_27c at 27 C) are +385.6,
 -375.6, +127.4 and -123.9 mV, within 0.6 mV of S1's. In S3 the window
 draws 47.0, 40.8 and 53.6 nA at tt_1v8_27c, ss_1v6_0c and ff_2v0_70c at
@@ -385,7 +387,9 @@ ff_2v0_70c, 2.5 mV    27 C  0.087%  +2.39 mV    0
 ff_2v0_70c, 2.5 mV    70 C  0.219%  -5.21 mV    0
 ====================  ====  ======  ==========  ========
 
-All rows come from run S3. At 4 mV the output's peaks (391 and 388 mV from
+All rows come from run S3. Over 30 fixed-seed mismatch samples at
+ss_1v6_0c and 0 C (R11), the 2.5 mV sine read 0.074 to 0.085% of THD and
++4.71 to +4.89 mV of shift, with no restore in any sample. At 4 mV the output's peaks (391 and 388 mV from
 ref at 0 and 27 C) reach the window's trip threshold, but out passes back
 through the release band every half period, so QUALIFY never completes and
 no restore fires; at 70 C they stay at 379 mV, below it. The 4 mV rows
@@ -421,7 +425,10 @@ ff_2v0_70c  50.1 ms  47.4 ms  47.4 ms  36.1 pA
 
 These are from run S3. At each point the four steps lie within about
 2 ms of one another, since the time to a restore is a count of the
-oscillator's period whatever the step (section 7.1).
+oscillator's period whatever the step (section 7.1). Over 30 fixed-seed
+mismatch samples at ss_1v6_0c and 0 C (R11), every step fired exactly one
+restore, the longest step read 63 to 72 ms (sigma 2 ms), and ref gave 31
+to 32 pA.
 
 The same bench with 10 mV steps (tt_1v8_27c, S3) drove the output beyond
 the window on each step, fired one restore each, and recovered within

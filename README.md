@@ -230,10 +230,11 @@ in the datasheet's section 7.
 | model against .noise, integrated noise (stretch) | within 1 dB | 0.05 dB | 0.05 dB at ff_2v0_70c | | model, R10 |
 
 The mismatch spread of every bench figure is in doc/mismatch.rst, written by
-`make mismatch`. Its latest record (commit 0d060ef) ran with the Gear
-settings that were tried and dropped; its ac, offset and bias figures do
-not depend on them, and its swing, overload, startup, window and clock
-figures do (Rubias design failures, section 1.26). The shortest benches were also run on the schematic at the
+`make mismatch`. Its latest record (R11, commit 1a1d4d5, 2529 s) ran the
+netlists and settings of R10: over 30 samples at ss_1v6_0c and 0 C the
+2.5 mV sine fired no restore, and each step of the overload bench fired
+exactly one, the longest recovering in 63 to 72 ms. The shortest benches
+were also run on the schematic at the
 supply and temperature crossings that the sign-off corners leave out, with
 the saturation margins of the core's devices (`make crossing`, in
 doc/crossing.rst). A row that misses, or a part of the specification that is
