@@ -751,11 +751,11 @@ gate back. No other bench starts a transient from an operating point with
 en high, so no figure of the channel moved: at tt_1v8_27c the channel bench
 still reads 39.845 dB and the wake bench 33.8 us.
 
-1.28 The window's latch reset within one Gear step
---------------------------------------------------
+1.28 The window's latch reset within one simulator step
+-------------------------------------------------------
 
-Run S3 on commit bd7202c (overload bench with the Gear method and a
-150 us cap) missed overload_recovery at tt_1v8_27c and 70 C: the 50 mV
+The record runs on commit bd7202c (overload bench with the Gear method
+and a 150 us cap) missed overload_recovery at tt_1v8_27c and 70 C: the 50 mV
 step back at 2.2 s fired no restore, and out read 599.99 ms against the
 500 ms row. The other three steps there, and every step at 0 and 27 C and
 at ss_1v6_0c, restored once within 58 to 71 ms. A second signoff run of
