@@ -130,8 +130,8 @@ xc4n  outsiden c4     vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29
 * ---------------------------------------------------------------- latch
 * Two NOR gates of the comparators' kind, NMOS inputs against a load of
 * ten units: outside (out beyond a trip threshold) sets q, and inside (out
-* within both release thresholds) or sleep resets it. No node floats in any
-* state. Static CMOS gates were tried first: the floating nodes of their
+* within both release thresholds) or sleep resets it. No node of the two
+* gates floats in any state. Static CMOS gates were tried first: the floating nodes of their
 * series stacks let ngspice land the latch in the wrong state within one
 * long step, and a ratioed latch with a weak keeper sat on its balance
 * point. With loads of one unit, q and qb were held by 1 nA alone, and
@@ -158,9 +158,10 @@ xb2n  qb     q      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=
 * fall into as out passes back through a trip threshold. With loads of ten
 * units, the latch still fell into its reset state there within one step
 * at ss_1v6_0c and ff_2v0_70c and 70 C (Rubias design failures, 1.28).
-* In HOLD and TRACK, and in IDLE before over rises, the latch is as above.
-xkr1  qb     runp   qk     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
-xkr2  qk     idle   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width
+* In HOLD and TRACK, and in IDLE before over rises, the latch is as above;
+* qk floats only while both nfets are off, where no gate reads it.
+xkr1  qb     runp   qk     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, sinks microamps against the 10 nA load
+xkr2  qk     idle   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, as xkr1
 
 * q rises on ten units of current over microseconds, so two inverters square
 * it for the sequencer's bridge.
