@@ -44,12 +44,13 @@ let starts[4] = 2.8
 * any drift of the rest level after it counts against the recovery. Each
 * step's window is 0.6 s, so an output still out of the band at the end of
 * its window reads 600 ms, beyond the 500 ms row. Steps of at most 150 us
-* agree with 50 us within a few ms and take a third of the time; 500 us
-* moved the recovery by up to 25% (Rubias design failures, 1.22). The Gear
-* method (above) takes about half the time of the trapezoidal rule, whose
-* recovery times scattered by several ms between steps and which, at
-* ff_2v0_70c and 0 C, left the output outside its band after every restore
-* (Rubias design failures, 1.27 and 1.28).
+* take a third of the time of 50 us, but they shorten the oscillator's
+* period in the whole channel, most at ff_2v0_70c, so the recovery times
+* read short; 500 us moved them by up to 25% (Rubias design failures,
+* 1.22). The Gear method (above) takes about half the time of the
+* trapezoidal rule, whose recovery times scattered by several ms between
+* steps and which, at ff_2v0_70c and 0 C, left the output outside its band
+* after every restore (Rubias design failures, 1.27 and 1.28).
 tran 1m 2.8 0 150u
 meas tran hold_v find v(xdut.hold) at=0.35
 meas tran track_v find v(xdut.track) at=0.35

@@ -415,15 +415,18 @@ restore at every point below. The table gives the longest recovery of the
 four steps at 0, 27 and 70 C, and the largest 10 ms average of the current
 from ref over the three temperatures.
 
-==========  =======  =======  =======  ========
-corner      0 C      27 C     70 C     from ref
-==========  =======  =======  =======  ========
-tt_1v8_27c  59.6 ms  57.9 ms  60.2 ms  33.9 pA
-ss_1v6_0c   71.0 ms  69.1 ms  67.0 ms  31.5 pA
-ff_2v0_70c  50.1 ms  47.4 ms  47.4 ms  36.1 pA
-==========  =======  =======  =======  ========
+==========  =========  =========  =========  ========
+corner      0 C        27 C       70 C       from ref
+==========  =========  =========  =========  ========
+tt_1v8_27c  59.6 ms    57.9 ms    60.2 ms    33.9 pA
+ss_1v6_0c   71.0 ms    69.1 ms    67.0 ms    31.5 pA
+ff_2v0_70c  withdrawn  withdrawn  withdrawn  36.1 pA
+==========  =========  =========  =========  ========
 
-These are from run S3. At each point the four steps lie within about
+The bench's 150 us time step shortens the oscillator's period in the
+whole channel, so its recovery figures read short, most at ff_2v0_70c,
+whose figures are withdrawn; a restore begins no earlier than 31.5 periods
+of section 7.1 after the step. These are from run S3. At each point the four steps lie within about
 2 ms of one another, since the time to a restore is a count of the
 oscillator's period whatever the step (section 7.1). Over 30 fixed-seed
 mismatch samples at ss_1v6_0c and 0 C (R11), every step fired exactly one

@@ -115,6 +115,13 @@ those names to its own findings (SR1 to SR5 below).
        term added
      - model bench at every corner (vn_pseudo_4ktg_uvrms)
      - yes
+   * - XR3
+     - the overload bench's 150 us step shortens the oscillator's period,
+       so the datasheet gave recoveries at ff_2v0_70c below 31.5 periods
+     - minor
+     - those figures withdrawn; the datasheet gives the 31.5-period floor
+     - datasheet section 7.3
+     - no run; documents only
    * - RV1
      - the reference's mismatch gives the tail current a sigma of 11.7%,
        and f_H falls to 2.39 kHz at 3 sigma at ss_1v6_0c and 0 C
