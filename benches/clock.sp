@@ -25,9 +25,9 @@ vsleep  sleep  0  0
 
 * ---------------------------------------------------------------- oscillator and load
 xosc    vddo 0 sleep run vref vbpc vbn clk rubias_clock
-* The next stage is the sequencer's 13 flip-flops, whose clock pins take
-* about 23 fF (the same load as in the sequencer's simulation view).
-cclk    clk    0  23f
+* The next stage is the sequencer's 15 flip-flops, whose clock pins take
+* about 27 fF (the same load as in the sequencer's simulation view).
+cclk    clk    0  27f
 
 * ---------------------------------------------------------------- integration
 * Under the trapezoidal rule the latch and the ramp resets ring at long

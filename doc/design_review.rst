@@ -122,6 +122,14 @@ those names to its own findings (SR1 to SR5 below).
      - those figures withdrawn; the datasheet gives the 31.5-period floor
      - datasheet section 7.3
      - no run; documents only
+   * - XR4
+     - over, asynchronous, set two state bits at QUALIFY's last edge; code
+       100 stopped the clock with hold high, leaving unity gain
+     - serious
+     - a two-flop synchroniser that every decision reads; unused codes
+       lead to HOLD or IDLE with run high
+     - sequencer_logic: placed codes and every register combination
+     - yes
    * - RV1
      - the reference's mismatch gives the tail current a sigma of 11.7%,
        and f_H falls to 2.39 kHz at 3 sigma at ss_1v6_0c and 0 C

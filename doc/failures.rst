@@ -829,3 +829,53 @@ and 0 C all four steps read 600 ms although each fired one restore: out
 did not stay within 20 mV of its rest level. That was not looked into
 further. The overload bench runs with Gear again, which also takes
 about half the time.
+
+1.29 The sequencer decided on an unsynchronised over
+----------------------------------------------------
+
+over comes from the window and is asynchronous to the oscillator, yet it
+reached the state register with no synchroniser. At QUALIFY's last
+counted edge the next state was HOLD (101) with over high and IDLE (000)
+with it low, so bits 2 and 0 both followed over at that one edge, and an
+over falling within a flip-flop's setup and hold window, or within the
+skew between the two bits' logic, could leave the unused code 100. There
+hold was high, track low and run (state[0] or over) low, so the
+oscillator stopped, hold kept the T-switch closed, out followed x and the
+channel had unity gain, with out at ref and over low for good: only en
+low freed it. Codes 010 and 110 stopped the clock the same way. The logic
+bench changed over only between edges and never placed a code, the
+d_cosim view samples over once for all flip-flops, and the timing
+constraints gave over an input delay as if it were synchronous.
+
+The logic bench now places the state register at each unused code with
+over low and the clock stopped, and at 100 and at 001 just after
+QUALIFY's last edge with over fallen before it, and requires IDLE with
+the clock stopped, or HOLD and a whole restore, with run high until then.
+On the module of commit bfcf01c, with the bench otherwise as it was,
+these checks gave 4 failures: codes 100, 010 and 110 placed in IDLE, and
+100 after QUALIFY's last edge, each with run low; 111 and 001 reached
+IDLE.
+
+The fix: over reaches one flip-flop, over_meta, and every decision reads
+the next, over_sync. over_meta keeps a sampled 1 until over_sync has it,
+so run never passes from one register to another on an edge. run is high
+while any state bit, over or either copy is, and the unused codes go to
+HOLD (100, 110, 111) or IDLE (010) at the next edge. The timing
+constraints declare over asynchronous instead of giving it an input
+delay. The bench's reference model decides on the two-edge copy, and the
+bench also places every combination of the state register and both
+synchroniser flip-flops, with over low and with over high until HOLD,
+and requires IDLE with the clock stopped and run high until then.
+
+The first cut sampled over in HOLD as well. The overload bench on it read
+600 ms for every step at tt_1v8_27c and ss_1v6_0c at 27 C, with the rest
+level 28.3 and 29.8 mV above ref. With over and the clock saved at
+tt_1v8_27c and 27 C: during the power-up HOLD, over rose from 2.40 to
+2.87 ms as the window settled, the edge that ended HOLD (2.78 ms) sampled
+it, and TRACK read that copy at its second edge, left for QUALIFY and
+went to IDLE with x unreleased. The old module read over itself at
+TRACK's first edge, after it had fallen. HOLD's edges now sample nothing,
+since hold forces out there; TRACK's first two edges read those zeros,
+and a persistent over leaves TRACK at its third edge instead of its
+first. The overload bench then restored every step once at all nine
+points.

@@ -41,10 +41,10 @@ aout  [hold_d track_d run_d] [%vd(hold vss) %vd(track vss) %vd(run vss)] seq_out
 
 * ---------------------------------------------------------------- pin loads
 * The bridges load nothing, so the synthesised logic's input pins stand
-* here: `make seq` maps the module to 11 sky130_fd_sc_hd__dfrtp_1 and 2
+* here: `make seq` maps the module to 13 sky130_fd_sc_hd__dfrtp_1 and 2
 * dfstp_1, whose clock pins take 1.79 fF each and whose reset and set pins
 * 3.6 and 3.4 fF (tt_025C_1v80 library), before any buffering.
-cclk  clk    vss  23f
-crstn rstn   vss  46f
+cclk  clk    vss  27f
+crstn rstn   vss  54f
 
 .ends rubias_seq

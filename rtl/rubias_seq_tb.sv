@@ -9,6 +9,7 @@ module rubias_seq_tb;
   localparam int  N_TRACK        = 100;
   localparam int  N_QUALIFY      = 32;
   localparam int  N_QUALIFY_LONG = 256;
+  localparam int  N_SYNC         = 2;    // edges from over to the copy that decides
   localparam real PERIOD         = 2000.0;
   localparam real SETTLE         = 0.001;
   localparam int  MAX_EDGES      = 2000;
@@ -17,6 +18,9 @@ module rubias_seq_tb;
   // Window thresholds in volts from ref
   localparam real OUTER = 0.375;
   localparam real INNER = 0.125;
+
+  // The state codes that no decision of the sequencer should reach
+  localparam logic [11:0] UNUSED = {3'b100, 3'b010, 3'b110, 3'b111};
 
   logic clk  = 1'b0;
   logic rstn;
@@ -79,6 +83,12 @@ module rubias_seq_tb;
   int           model_cycles  = 0;
   int           model_repeats = 0;
 
+  // The model decides on over as sampled N_SYNC edges before; a 1 that only
+  // one edge samples is held for two edges of that copy, and edges in HOLD
+  // sample a 0.
+  bit model_meta = 1'b0;
+  bit model_sync = 1'b0;
+
   function automatic int qualify_cycles();
     return (model_repeats >= 3) ? N_QUALIFY_LONG : N_QUALIFY;
   endfunction
@@ -88,7 +98,12 @@ module rubias_seq_tb;
       model_state   <= M_HOLD;
       model_cycles  <= 0;
       model_repeats <= 0;
+      model_meta    <= 1'b0;
+      model_sync    <= 1'b0;
     end else begin
+      model_meta <= (model_state != M_HOLD) &&
+                    ((over === 1'b1) || (model_meta && !model_sync));
+      model_sync <= model_meta;
       case (model_state)
         M_HOLD:
           if (model_cycles + 1 == N_HOLD) begin
@@ -98,7 +113,7 @@ module rubias_seq_tb;
             model_cycles <= model_cycles + 1;
 
         M_TRACK:
-          if (over === 1'b1) begin
+          if (model_sync) begin
             model_state  <= M_QUALIFY;
             model_cycles <= 1;
           end else if (model_cycles + 1 == N_TRACK) begin
@@ -109,13 +124,13 @@ module rubias_seq_tb;
             model_cycles <= model_cycles + 1;
 
         M_IDLE:
-          if (over === 1'b1) begin
+          if (model_sync) begin
             model_state  <= M_QUALIFY;
             model_cycles <= 1;
           end
 
         M_QUALIFY:
-          if (over !== 1'b1) begin
+          if (!model_sync) begin
             model_state  <= M_IDLE;
             model_cycles <= 0;
           end else if (model_cycles + 1 == qualify_cycles()) begin
@@ -140,7 +155,7 @@ module rubias_seq_tb;
   function automatic void compare(input string where);
     logic [2:0] want;
     want = {model_state == M_HOLD, model_state == M_TRACK,
-            (model_state != M_IDLE) || (over === 1'b1)};
+            (model_state != M_IDLE) || (over === 1'b1) || model_meta || model_sync};
     check({hold, track, run} === want,
           $sformatf("%s: hold track run %b, model %b (%s)",
                     where, {hold, track, run}, want, model_state.name()));
@@ -154,14 +169,20 @@ module rubias_seq_tb;
     return count;
   endfunction
 
+  // Off while a case places the state register, which the model cannot
+  // follow; a reset brings the two together again.
+  bit model_on = 1'b1;
+
   always @(posedge clk) begin
     #(SETTLE);
-    compare("clock edge");
+    if (model_on)
+      compare("clock edge");
   end
 
   always @(over or rstn) begin
     #(SETTLE);
-    compare("input change");
+    if (model_on)
+      compare("input change");
   end
 
   // Restores are entries to HOLD from QUALIFY, never from a reset
@@ -271,8 +292,9 @@ module rubias_seq_tb;
   endtask
 
   // ---------------------------------------------------------------- cases
-  int cycles;
-  int earlier;
+  int         cycles;
+  int         earlier;
+  logic [2:0] code;
 
   initial begin
     $timeformat(-3, 3, " ms", 12);
@@ -324,11 +346,11 @@ module rubias_seq_tb;
     edges(N_QUALIFY / 2);
     mid_cycle();
     set_out(0.0);
-    edges(1);
+    edges(1 + N_SYNC);
     #(SETTLE);
     expect_idle("over of half N_QUALIFY");
     over_edges(N_QUALIFY - 1);
-    edges(1);
+    edges(1 + N_SYNC);
     #(SETTLE);
     expect_idle("over one cycle short of N_QUALIFY");
     check(restores == earlier, "no restore after a short over");
@@ -338,7 +360,7 @@ module rubias_seq_tb;
     #(2.9 * PERIOD);
     set_out(-0.5);
     edges_until("long over", HOLD_OUT, 1'b1, cycles);
-    check(cycles == N_QUALIFY, $sformatf("long over: restore after %0d cycles", cycles));
+    check(cycles == N_QUALIFY + N_SYNC, $sformatf("long over: restore after %0d cycles", cycles));
     mid_cycle();
     set_out(0.0);
     edges_until("long over: HOLD", TRACK_OUT, 1'b1, cycles);
@@ -347,6 +369,34 @@ module rubias_seq_tb;
     check(cycles == N_TRACK, $sformatf("long over: TRACK lasted %0d cycles", cycles));
     expect_idle("long over");
     check(restores == earlier + 1, "exactly one restore after a long over");
+
+    // over across a single edge: its copy holds for two edges, so QUALIFY
+    // lasts two edges and the clock stops after them
+    earlier = restores;
+    #(1.9 * PERIOD);
+    over_edges(1);
+    edges(N_SYNC + 2);
+    #(SETTLE);
+    expect_idle("over across one edge");
+    check(restores == earlier, "no restore after over across one edge");
+
+    // A dip of over across one edge in QUALIFY restarts its count
+    earlier = restores;
+    #(2.3 * PERIOD);
+    over = 1'b1;
+    edges(N_QUALIFY / 2);
+    mid_cycle();
+    over = 1'b0;
+    edges(1);
+    mid_cycle();
+    over = 1'b1;
+    edges_until("dip in QUALIFY", HOLD_OUT, 1'b1, cycles);
+    check(cycles == N_QUALIFY + N_SYNC,
+          $sformatf("dip in QUALIFY: restore %0d cycles after over's return", cycles));
+    mid_cycle();
+    over = 1'b0;
+    expect_sequence_from_hold("dip in QUALIFY");
+    check(restores == earlier + 1, "exactly one restore after a dip in QUALIFY");
 
     // Back only into the hysteresis band: over stays high and a restore follows
     earlier = restores;
@@ -357,7 +407,7 @@ module rubias_seq_tb;
     set_out(0.2);
     check(over === 1'b1, "over stays high in the hysteresis band");
     edges_until("hysteresis band", HOLD_OUT, 1'b1, cycles);
-    check(cycles == N_QUALIFY - N_QUALIFY / 4, $sformatf("hysteresis band: restore after %0d cycles", cycles + N_QUALIFY / 4));
+    check(cycles == N_QUALIFY + N_SYNC - N_QUALIFY / 4, $sformatf("hysteresis band: restore after %0d cycles", cycles + N_QUALIFY / 4));
     mid_cycle();
     set_out(0.05);
     expect_sequence_from_hold("hysteresis band");
@@ -370,13 +420,13 @@ module rubias_seq_tb;
     mid_cycle();
     check(track === 1'b1, "TRACK before over");
     over = 1'b1;
-    edges(1);
+    edges(1 + N_SYNC);
     #(SETTLE);
-    check({hold, track, run} === 3'b001, "QUALIFY at the first edge of over in TRACK");
+    check({hold, track, run} === 3'b001, "QUALIFY at the edge after over's copy rises in TRACK");
     edges(9);
     mid_cycle();
     over = 1'b0;
-    edges(1);
+    edges(1 + N_SYNC);
     #(SETTLE);
     expect_idle("short over in TRACK");
     check(restores == earlier, "no restore after a short over in TRACK");
@@ -388,24 +438,37 @@ module rubias_seq_tb;
     mid_cycle();
     over = 1'b1;
     edges_until("long over in TRACK", HOLD_OUT, 1'b1, cycles);
-    check(cycles == N_QUALIFY, $sformatf("long over in TRACK: restore after %0d cycles", cycles));
+    check(cycles == N_QUALIFY + N_SYNC, $sformatf("long over in TRACK: restore after %0d cycles", cycles));
     mid_cycle();
     over = 1'b0;
     expect_sequence_from_hold("long over in TRACK");
     check(restores == earlier + 1, "exactly one restore after a long over in TRACK");
 
-    // over arriving at the last edge of TRACK still goes to QUALIFY
+    // over high in HOLD alone, as while the window settles after power-up:
+    // HOLD's edges sample nothing, so TRACK runs its whole count
     reset_pulse(PERIOD);
-    edges(N_HOLD + N_TRACK - 1);
-    mid_cycle();
-    check(track === 1'b1, "TRACK one cycle before its end");
-    over = 1'b1;
     edges(1);
-    #(SETTLE);
-    check({hold, track, run} === 3'b001, "QUALIFY when over meets the last TRACK edge");
+    mid_cycle();
+    over = 1'b1;
+    edges_until("over in HOLD alone: HOLD", TRACK_OUT, 1'b1, cycles);
     mid_cycle();
     over = 1'b0;
-    edges(1);
+    edges_until("over in HOLD alone: TRACK", TRACK_OUT, 1'b0, cycles);
+    check(cycles == N_TRACK, $sformatf("over in HOLD alone: TRACK lasted %0d cycles", cycles));
+    expect_idle("over in HOLD alone");
+
+    // over's copy arriving at the last edge of TRACK still goes to QUALIFY
+    reset_pulse(PERIOD);
+    edges(N_HOLD + N_TRACK - 1 - N_SYNC);
+    mid_cycle();
+    check(track === 1'b1, "TRACK 1 + N_SYNC cycles before its end");
+    over = 1'b1;
+    edges(1 + N_SYNC);
+    #(SETTLE);
+    check({hold, track, run} === 3'b001, "QUALIFY when over's copy meets the last TRACK edge");
+    mid_cycle();
+    over = 1'b0;
+    edges(1 + N_SYNC);
     #(SETTLE);
     expect_idle("over at the last TRACK edge");
 
@@ -415,12 +478,12 @@ module rubias_seq_tb;
     earlier = restores;
     over = 1'b1;
     edges_until("persistent over 1", HOLD_OUT, 1'b1, cycles);
-    check(cycles == N_QUALIFY, $sformatf("persistent over 1: restore after %0d cycles", cycles));
+    check(cycles == N_QUALIFY + N_SYNC, $sformatf("persistent over 1: restore after %0d cycles", cycles));
     for (int i = 2; i <= 5; i++) begin
       edges_until($sformatf("persistent over %0d: HOLD", i), TRACK_OUT, 1'b1, cycles);
       check(cycles == N_HOLD, $sformatf("persistent over %0d: HOLD lasted %0d cycles", i, cycles));
       edges_until($sformatf("persistent over %0d: TRACK", i), TRACK_OUT, 1'b0, cycles);
-      check(cycles == 1, $sformatf("persistent over %0d: TRACK lasted %0d cycles", i, cycles));
+      check(cycles == 1 + N_SYNC, $sformatf("persistent over %0d: TRACK lasted %0d cycles", i, cycles));
       edges_until($sformatf("persistent over %0d: QUALIFY", i), HOLD_OUT, 1'b1, cycles);
       check(cycles + 1 == ((i <= 3) ? N_QUALIFY : N_QUALIFY_LONG),
             $sformatf("persistent over %0d: restore after %0d cycles", i, cycles + 1));
@@ -448,23 +511,57 @@ module rubias_seq_tb;
     edges(N_HOLD + 20);
     mid_cycle();
     over = 1'b1;
+    // over falls in the third HOLD, as out follows x there
     for (int i = 1; i <= 3; i++) begin
       edges_until("saturate", HOLD_OUT, 1'b1, cycles);
+      if (i == 3) begin
+        mid_cycle();
+        over = 1'b0;
+      end
       edges_until("saturate: HOLD", TRACK_OUT, 1'b1, cycles);
     end
-    mid_cycle();
-    over = 1'b0;
     edges_until("saturate: TRACK", TRACK_OUT, 1'b0, cycles);
     check(cycles == N_TRACK, $sformatf("saturate: TRACK lasted %0d cycles", cycles));
     expect_idle("finished TRACK after saturation");
     #(1.7 * PERIOD);
     over = 1'b1;
     edges_until("over after a finished TRACK", HOLD_OUT, 1'b1, cycles);
-    check(cycles == N_QUALIFY,
+    check(cycles == N_QUALIFY + N_SYNC,
           $sformatf("over after a finished TRACK: restore after %0d cycles", cycles));
     mid_cycle();
     over = 1'b0;
     expect_sequence_from_hold("over after a finished TRACK");
+
+    // Unused codes placed with over low and the clock stopped in IDLE
+    for (int i = 3; i >= 0; i--) begin
+      code = UNUSED[3 * i +: 3];
+      reset_pulse(PERIOD);
+      expect_sequence($sformatf("reset before code %b", code));
+      model_on = 1'b0;
+      dut.state = code;
+      from_placed(1'b0, $sformatf("code %b placed in IDLE", code));
+      model_on = 1'b1;
+    end
+
+    // Both outcomes of a decision split between the state bits at
+    // QUALIFY's last edge, with over falling just before it
+    split_at_last_qualify(3'b100);
+    split_at_last_qualify(3'b001);
+
+    // Every combination of the state register and the synchroniser, with
+    // over held low, and with over held high until HOLD
+    for (int level = 0; level <= 1; level++)
+      for (int regs = 0; regs < 32; regs++) begin
+        reset_pulse(PERIOD);
+        expect_sequence($sformatf("reset before registers %b", regs[4:0]));
+        model_on = 1'b0;
+        {dut.state, dut.over_meta, dut.over_sync} = regs[4:0];
+        dut.count = '0;
+        from_placed(level[0], $sformatf("registers %b placed, over %0d",
+                                        regs[4:0], level));
+        over = 1'b0;
+        model_on = 1'b1;
+      end
 
     // ---------------------------------------------------------------- figures
     $display("seq bench: %0d checks, %0d restores seen", checks, restores);
@@ -483,9 +580,85 @@ module rubias_seq_tb;
     expect_idle(what);
   endtask
 
+  // ---------------------------------------------------------------- placed registers
+  // A split decision on an asynchronous over, or an upset, can leave the
+  // state register at any code. From there the sequencer must reach IDLE
+  // with the clock stopped, or HOLD and then the whole restore, with run
+  // high until it gets there.
+
+  // The next rising edge and the settling after it; false, with a failed
+  // check, if the clock has stopped
+  task automatic advance(input string what, output bit ok);
+    bit stalled;
+    next_edge(stalled);
+    ok = !stalled;
+    if (stalled)
+      check(1'b0, {what, ": clock stopped"});
+    #(SETTLE);
+  endtask
+
+  // From placed registers, with over at level until HOLD and low after it,
+  // the sequencer must reach IDLE with the clock stopped, or HOLD and then
+  // the whole restore, with run high while a state bit, over or a copy of
+  // it is high.
+  task automatic from_placed(input logic level, input string what);
+    bit ok;
+    over = level;
+    #(SETTLE);
+    for (int i = 0; i < MAX_EDGES; i++) begin
+      if (!((|dut.state) || over || dut.over_meta || dut.over_sync)) begin
+        expect_idle(what);
+        return;
+      end
+      if (run !== 1'b1) begin
+        check(1'b0, $sformatf("%s: run low at registers %b", what,
+                              {dut.state, dut.over_meta, dut.over_sync}));
+        return;
+      end
+      if (dut.state === 3'b101) begin
+        over = 1'b0;
+        expect_sequence_from_hold(what);
+        return;
+      end
+      advance(what, ok);
+      if (!ok)
+        return;
+    end
+    check(1'b0, {what, ": neither IDLE nor HOLD within the edge limit"});
+  endtask
+
+  task automatic split_at_last_qualify(input logic [2:0] outcome);
+    string what;
+    bit    ok;
+    bit    found;
+    what = $sformatf("code %b after QUALIFY's last edge", outcome);
+    reset_pulse(PERIOD);
+    expect_sequence({what, ": reset"});
+    over = 1'b1;
+    found = 1'b0;
+    for (int i = 0; i < MAX_EDGES && !found; i++) begin
+      advance({what, ": before QUALIFY's last edge"}, ok);
+      if (!ok)
+        return;
+      found = (dut.state === 3'b001 && dut.count === dut.qualify_last);
+    end
+    if (!found) begin
+      check(1'b0, {what, ": QUALIFY's last count not reached"});
+      return;
+    end
+    mid_cycle();
+    model_on = 1'b0;
+    over = 1'b0;
+    @(posedge clk);
+    #(SETTLE / 2);
+    dut.state = outcome;
+    from_placed(1'b0, what);
+    model_on = 1'b1;
+  endtask
+
   // Bounds the whole run in simulated time
   initial begin
-    #(20000.0 * PERIOD);
+    #(200000.0 * PERIOD);
     $fatal(1, "testbench did not finish within its simulated time");
   end
 

@@ -9,6 +9,10 @@ set io_pct     0.2
 
 create_clock -name osc -period $clk_period [get_ports clk]
 
-set_input_delay  [expr {$clk_period * $io_pct}] -clock osc [get_ports over]
 set_output_delay [expr {$clk_period * $io_pct}] -clock osc [all_outputs]
 set_false_path -from [get_ports rstn]
+
+# over comes from the window, asynchronous to the oscillator. It reaches one
+# flip-flop alone, the synchroniser's first, and the gate that keeps run
+# high, so it has no timing relation to clk.
+set_false_path -from [get_ports over]

@@ -171,19 +171,31 @@ cycles of a gated oscillator.
 - Oscillator. rubias_clock ramps two 1 pF MIM capacitors in turn on
   I_P/256 up to vref, a period of about 2 ms, and runs only while run is
   high.
-- Sequencer. rtl/rubias_seq.sv has four states, with run = hold or track
-  or qualify or over:
+- Sequencer. rtl/rubias_seq.sv has four states. over, asynchronous to
+  the oscillator, reaches one flip-flop alone, and every decision reads
+  the next one's copy, over_sync, two clock edges after over (a 1 that
+  only one edge samples is held for two). Edges in HOLD sample nothing,
+  since hold forces out there. run = hold or track or qualify
+  or over or either copy, so the clock runs until every sampled over has
+  been decided. The register's four unused codes leave at the next edge
+  with run high, for HOLD (100, 110, 111) or IDLE (010).
 
 | state | hold | track | run | left when |
 |---|---|---|---|---|
-| IDLE | 0 | 0 | over | over is high at a clock edge (to QUALIFY) |
-| QUALIFY | 0 | 0 | 1 | over falls (to IDLE), or N_q = 32 cycles pass (to HOLD; 256 after three restores in a row) |
+| IDLE | 0 | 0 | over or a copy | over_sync is high at a clock edge (to QUALIFY) |
+| QUALIFY | 0 | 0 | 1 | over_sync is low at an edge (to IDLE), or N_q = 32 cycles pass (to HOLD; 256 after three restores in a row) |
 | HOLD | 1 | 0 | 1 | N_h = 2 cycles pass (to TRACK) |
-| TRACK | 0 | 1 | 1 | N_t = 100 cycles pass (to IDLE), or over is high (to QUALIFY) |
+| TRACK | 0 | 1 | 1 | N_t = 100 cycles pass (to IDLE), or over_sync is high (to QUALIFY) |
 
-`make seq` synthesises the module to 97 sky130_fd_sc_hd cells of 782 um2
-in all, with no latch, through the OpenROAD flow's Yosys step (run on the
-netlists of the commit that carries this sentence).
+A restore therefore begins at the 34th clock edge after over rises, and
+QUALIFY ends at the third edge after over falls. TRACK's first two edges
+read the zeros that HOLD's edges sampled, so a persistent over leaves
+TRACK at its third edge. `make seq` synthesises the module to 110
+sky130_fd_sc_hd cells of 871 um2 in all, 15 of them flip-flops, with no
+latch, through the OpenROAD flow's Yosys step (run on the netlists of the
+commit that carries this sentence). In that netlist over drives two
+gates, one before run's output gate and one before the first synchroniser
+flip-flop, and nothing else.
 
 rstn is en AND ready, where ready rises once vref is up, so the channel
 passes through HOLD and TRACK after every power-up and every rise of en,
