@@ -245,6 +245,7 @@ R8     ``make mismatch``, commit 0d060ef
 R9     ``make plots``, commit e22e53c
 R10    ``.ci/run`` (``signoff run signoff/rubias.toml``), commit 1a1d4d5
 R11    ``make mismatch``, commit 1a1d4d5
+R12    ``make mismatch``, commit 64ebcd1
 =====  ======================================================================
 
 R8 and R9 ran on the netlists of R6 with the Gear integration that was
@@ -252,7 +253,10 @@ tried for the configuration and dropped (Rubias design failures, section
 1.26). The figures taken from R9 here (the upper corners and the tail
 current) come from operating points and ac analyses, which the
 integration does not touch, or from the bias bench's 1 ms transient. R11
-replaces R8's record.
+replaces R8's record, and R12 repeats it on the sequencer with its
+synchroniser: its figures of the ac, offset, bias and startup benches
+equal R11's to the printed digit, but for the least startup time (40.99
+against 41.00 us), and section 7 takes the restore's from it.
 
 5.1 Upper corner and tail current over temperature
 ---------------------------------------------------
@@ -309,14 +313,18 @@ BENCH --corner CORNER`` runs of the schematic restore with the extracted
 bias core, run one bench at a time. Run S1 used earlier netlists with
 earlier simulator settings (swing at 20 us steps, overload at 50 us,
 ngspice's default charge tolerance); its figures stand below only where
-the later changes do not reach them (the oscillator and the window's
-thresholds). Run S3 is the overload, swing, window, wake and shutdown
-benches on the netlists and benches of commit 1a1d4d5, with the
-configuration's settings (50 us steps for the swing, 150 us and the Gear
-method for the overload, chgtol = 1e-16; Rubias design failures, sections
-1.22 and 1.28), where the window's latch is held by ten units and cannot
-fall while the sequencer qualifies a step. The model does not cover the
-restore.
+the later changes do not reach them (the window's thresholds). Run S3 is
+the overload, swing, window, wake and shutdown benches on the netlists and
+benches of commit 1a1d4d5, with the configuration's settings (50 us steps
+for the swing, 150 us and the Gear method for the overload, chgtol =
+1e-16; Rubias design failures, sections 1.22 and 1.28), where the window's
+latch is held by ten units and cannot fall while the sequencer qualifies a
+step. Run S4 is the overload bench (with copies at 10 mV steps and with
+the planted window cut), and the swing, clock, wake, channel and startup
+benches, with the same settings on the netlists and benches of commit
+64ebcd1, where the sequencer reads over through a two-flop synchroniser
+(Rubias design failures, section 1.29) and the oscillator drives the 27 fF
+of its 15 flip-flops. The model does not cover the restore.
 
 7.1 Restore
 -----------
@@ -326,22 +334,23 @@ or to bring the output back after an electrode step, so rubias_restore
 holds x on out and releases it, and rubias_seq counts the time of each
 phase in cycles of a gated oscillator (README, section 1.4). The oscillator
 and the window, each alone on the bias core (clock and window benches,
-the oscillator with the sequencer's 23 fF clock load), give in run S1
-(the window's thresholds of run S3 follow the table):
+the oscillator with the sequencer's 27 fF clock load), give the period
+and running current of run S4 and the thresholds of run S1 (the window's
+thresholds of run S3 follow the table):
 
 ==========  ====  ========  =======  =================  =================
 corner      temp  period    running  trip, + and -      release, + and -
 ==========  ====  ========  =======  =================  =================
-tt_1v8_27c  0 C   1.956 ms  74.7 nA  +383.7, -375.1 mV  +127.2, -125.1 mV
-tt_1v8_27c  27 C  1.937 ms  76.5 nA  +385.2, -375.6 mV  +127.4, -124.5 mV
-tt_1v8_27c  70 C  1.920 ms  79.5 nA  +390.9, -380.5 mV  +129.3, -126.0 mV
-ss_1v6_0c   0 C   2.349 ms  68.9 nA  +376.5, -380.3 mV  +124.5, -126.9 mV
-ss_1v6_0c   70 C  2.295 ms  73.7 nA  +385.2, -385.2 mV  +127.2, -127.5 mV
-ff_2v0_70c  0 C   1.622 ms  81.2 nA  +390.3, -370.0 mV  +129.5, -122.7 mV
-ff_2v0_70c  70 C  1.598 ms  87.2 nA  +396.0, -376.1 mV  +131.1, -124.5 mV
+tt_1v8_27c  0 C   1.960 ms  74.9 nA  +383.7, -375.1 mV  +127.2, -125.1 mV
+tt_1v8_27c  27 C  1.940 ms  76.5 nA  +385.2, -375.6 mV  +127.4, -124.5 mV
+tt_1v8_27c  70 C  1.922 ms  79.7 nA  +390.9, -380.5 mV  +129.3, -126.0 mV
+ss_1v6_0c   0 C   2.353 ms  68.9 nA  +376.5, -380.3 mV  +124.5, -126.9 mV
+ss_1v6_0c   70 C  2.295 ms  73.5 nA  +385.2, -385.2 mV  +127.2, -127.5 mV
+ff_2v0_70c  0 C   1.625 ms  82.2 nA  +390.3, -370.0 mV  +129.5, -122.7 mV
+ff_2v0_70c  70 C  1.602 ms  89.0 nA  +396.0, -376.1 mV  +131.1, -124.5 mV
 ==========  ====  ========  =======  =================  =================
 
-Over 30 fixed-seed mismatch samples at ss_1v6_0c and 0 C (R11), the trip
+Over 30 fixed-seed mismatch samples at ss_1v6_0c and 0 C (R12), the trip
 thresholds read 359.0 to 400.6 mV above ref (sigma 9.3 mV) and 361.8 to
 397.4 mV below it (sigma 9.5 mV), and the release thresholds 112.5 to
 135.1 mV above (sigma 5.2 mV) and 110.6 to 139.3 mV below (sigma 7.6 mV).
@@ -349,16 +358,18 @@ The thresholds of run S3 (window bench, tt_1v8_27c at 27 C) are +385.6,
 -375.6, +127.4 and -123.9 mV, within 0.6 mV of S1's. In S3 the window
 draws 47.0, 40.8 and 53.6 nA at tt_1v8_27c, ss_1v6_0c and ff_2v0_70c at
 the corners' own temperatures, of which the latch's loads of ten units
-take about 10 nA, and the oscillator nothing measurable while
-stopped (at most 31 pA at ff_2v0_70c and 70 C), and its duty is 50%. Its
-edges take 63 ns to 1.6 us from 10 to 90%.
+take about 10 nA. In S4 the oscillator draws at most 31 pA while stopped
+(ff_2v0_70c and 70 C), its duty is 50%, and its edges take 13 to 325 ns
+from 10 to 90%.
 
 The phases are counts of that period, so their times follow it: at the
 periods above, HOLD (2 cycles, 1.5 after a reset, since the oscillator's
-first edge comes half a period after it starts) lasts 2.4 to 4.7 ms, TRACK
-(100 cycles) 160 to 235 ms, and QUALIFY (32 cycles) 51 to 75 ms, the time
-for which out, once beyond a trip threshold, must stay beyond the release
-threshold on that side before a restore.
+first edge comes half a period after it starts) lasts 2.4 to 4.7 ms, and
+TRACK (100 cycles) 160 to 235 ms. A restore begins at the 34th edge after
+over rises (two edges for the synchroniser, then QUALIFY's 32), 33.5
+periods or 53.7 to 78.8 ms, the time for which out, once beyond a trip
+threshold, must stay beyond the release threshold on that side. Once out
+is back within it, QUALIFY ends at the third edge.
 
 7.2 Signal range
 ----------------
@@ -370,26 +381,29 @@ against the same run without the sine:
 ====================  ====  ======  ==========  ========
 corner and amplitude  temp  THD     mean shift  restores
 ====================  ====  ======  ==========  ========
-tt_1v8_27c, 1 mV      0 C   0.023%  +0.61 mV    0
-tt_1v8_27c, 1 mV      27 C  0.021%  +0.68 mV    0
-tt_1v8_27c, 1 mV      70 C  0.091%  +3.28 mV    0
+tt_1v8_27c, 1 mV      0 C   0.025%  +0.59 mV    0
+tt_1v8_27c, 1 mV      27 C  0.021%  +0.69 mV    0
+tt_1v8_27c, 1 mV      70 C  0.090%  +3.28 mV    0
 tt_1v8_27c, 2.5 mV    0 C   0.074%  +3.84 mV    0
-tt_1v8_27c, 2.5 mV    27 C  0.088%  +3.65 mV    0
+tt_1v8_27c, 2.5 mV    27 C  0.090%  +3.66 mV    0
 tt_1v8_27c, 2.5 mV    70 C  0.200%  +3.63 mV    0
 tt_1v8_27c, 4 mV      0 C   1.36%   +10.56 mV   0
-tt_1v8_27c, 4 mV      27 C  2.32%   +5.16 mV    0
-tt_1v8_27c, 4 mV      70 C  4.67%   -15.40 mV   0
-ss_1v6_0c, 2.5 mV     0 C   0.080%  +4.82 mV    0
-ss_1v6_0c, 2.5 mV     27 C  0.089%  +4.75 mV    0
+tt_1v8_27c, 4 mV      27 C  2.32%   +5.18 mV    0
+tt_1v8_27c, 4 mV      70 C  4.67%   -15.43 mV   0
+ss_1v6_0c, 2.5 mV     0 C   0.079%  +4.81 mV    0
+ss_1v6_0c, 2.5 mV     27 C  0.088%  +4.75 mV    0
 ss_1v6_0c, 2.5 mV     70 C  0.184%  +13.04 mV   0
-ff_2v0_70c, 2.5 mV    0 C   0.071%  +2.71 mV    0
-ff_2v0_70c, 2.5 mV    27 C  0.087%  +2.39 mV    0
+ff_2v0_70c, 2.5 mV    0 C   0.070%  +2.71 mV    0
+ff_2v0_70c, 2.5 mV    27 C  0.087%  +2.38 mV    0
 ff_2v0_70c, 2.5 mV    70 C  0.219%  -5.21 mV    0
 ====================  ====  ======  ==========  ========
 
-All rows come from run S3. Over 30 fixed-seed mismatch samples at
-ss_1v6_0c and 0 C (R11), the 2.5 mV sine read 0.074 to 0.085% of THD and
-+4.71 to +4.89 mV of shift, with no restore in any sample. At 4 mV the output's peaks (391 and 388 mV from
+All rows come from run S4. Over 30 fixed-seed mismatch samples at
+ss_1v6_0c and 0 C (R12), the 2.5 mV sine read 0.076 to 0.085% of THD and
++4.71 to +4.89 mV of shift with no restore in 29 samples; in the 30th the
+window's latch set within one simulator step as out crossed a release
+threshold in IDLE, with no trip, and a restore followed (0.28% and
++75.2 mV; Rubias design failures, section 1.30). At 4 mV the output's peaks (391 and 388 mV from
 ref at 0 and 27 C) reach the window's trip threshold, but out passes back
 through the release band every half period, so QUALIFY never completes and
 no restore fires; at 70 C they stay at 379 mV, below it. The 4 mV rows
@@ -418,26 +432,31 @@ from ref over the three temperatures.
 ==========  =========  =========  =========  ========
 corner      0 C        27 C       70 C       from ref
 ==========  =========  =========  =========  ========
-tt_1v8_27c  59.6 ms    57.9 ms    60.2 ms    33.9 pA
-ss_1v6_0c   71.0 ms    69.1 ms    67.0 ms    31.5 pA
-ff_2v0_70c  withdrawn  withdrawn  withdrawn  36.1 pA
+tt_1v8_27c  63.2 ms    61.6 ms    63.7 ms    33.9 pA
+ss_1v6_0c   75.5 ms    73.6 ms    71.2 ms    31.5 pA
+ff_2v0_70c  withdrawn  withdrawn  withdrawn  35.7 pA
 ==========  =========  =========  =========  ========
 
-The bench's 150 us time step shortens the oscillator's period in the
-whole channel, so its recovery figures read short, most at ff_2v0_70c,
-whose figures are withdrawn; a restore begins no earlier than 31.5 periods
-of section 7.1 after the step. These are from run S3. At each point the four steps lie within about
-2 ms of one another, since the time to a restore is a count of the
-oscillator's period whatever the step (section 7.1). Over 30 fixed-seed
-mismatch samples at ss_1v6_0c and 0 C (R11), every step fired exactly one
-restore, the longest step read 63 to 72 ms (sigma 2 ms), and ref gave 31
-to 32 pA.
+The bench's 150 us time step shortens the oscillator's period in the whole
+channel, so its recovery figures read short, most at ff_2v0_70c, whose
+figures are withdrawn. HOLD begins at the 34th clock edge after over rises
+with the oscillator stopped, 33.5 periods, which at the periods of the
+clock bench in S4 (2.323 ms at ss_1v6_0c and 1.612 ms at ff_2v0_70c at 27
+C, the others in section 7.1) is 65.7, 65.0 and 64.4 ms at tt_1v8_27c,
+78.8, 77.8 and 76.9 ms at ss_1v6_0c and 54.5, 54.0 and 53.7 ms at
+ff_2v0_70c (0, 27 and 70 C). The table is from run S4. At each point the
+four steps lie within about 3 ms of one another, since the time to a
+restore is a count of the oscillator's period whatever the step (section
+7.1). Over 30 fixed-seed mismatch samples at ss_1v6_0c and 0 C (R12),
+every step fired exactly one restore, the longest step read 67 to 76 ms
+(sigma 2 ms), and ref gave 30 to 32 pA.
 
-The same bench with 10 mV steps (tt_1v8_27c, S3) drove the output beyond
+The same bench with 10 mV steps (tt_1v8_27c, S4) drove the output beyond
 the window on each step, fired one restore each, and recovered within
-57.8 to 60.1 ms at 0, 27 and 70 C, with 0.3 pA from ref. With the
-window's output cut (planted fault overload_window_cut) every point at
-tt_1v8_27c read 600 ms, the whole window, against the 500 ms row.
+61.5 to 63.8 ms at 0, 27 and 70 C, with at most 0.4 pA from ref. With
+the window's output cut (planted fault overload_window_cut, S4) every
+point at tt_1v8_27c read 600 ms, the whole window, against the 500 ms
+row.
 
 7.4 Power-down and wake
 -----------------------
@@ -447,18 +466,18 @@ window and the oscillator, and the sequencer is held in HOLD. out is
 undefined in power-down. When en rises the reference starts as at power-up,
 and once vref is up the sequencer passes through HOLD and TRACK.
 
-=======================================================  =========
-figure (tt_1v8_27c, S3)                                   value
-=======================================================  =========
-supply current with en low                               31.2 pA
-current into ref with en low                             2.6 pA
-vref within 1% after en rises, worst of three wakes      33.9 us
-100 Hz gain 30 to 50 ms after the last en rise           39.87 dB
-=======================================================  =========
+========================================================  =========
+figure (tt_1v8_27c)                                       value
+========================================================  =========
+supply current with en low (S3)                           31.2 pA
+current into ref with en low (S3)                         2.6 pA
+vref within 1% after en rises, worst of three wakes (S4)  32.5 us
+100 Hz gain 30 to 50 ms after the last en rise (S4)       39.87 dB
+========================================================  =========
 
-R10 gives the same rows at the other corners: with en low 6.9 pA at
-ss_1v6_0c and 763 pA at ff_2v0_70c, and after en rises 30.8 and 38.4 us
-and 39.85 and 39.78 dB.
+At the other corners, R10 gives 6.9 pA with en low at ss_1v6_0c and
+763 pA at ff_2v0_70c, and S4 gives 30.5 and 38.4 us and 39.85 and
+39.78 dB after en rises.
 
 8 Model
 =======

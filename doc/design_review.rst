@@ -15,7 +15,8 @@ holds each finding with its failing case, its severity, the fix and the test
 or run that covers it. The last column says whether that test has run on the
 current netlists. XR1 and XR2 are this project's own findings on the signed-off
 core, named SR1 and SR2 here before the review of the restore draft gave
-those names to its own findings (SR1 to SR5 below).
+those names to its own findings (SR1 to SR5 below); XR3 and XR4 are its
+own findings on the datasheet and on the sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -119,16 +120,17 @@ those names to its own findings (SR1 to SR5 below).
      - the overload bench's 150 us step shortens the oscillator's period,
        so the datasheet gave recoveries at ff_2v0_70c below 31.5 periods
      - minor
-     - those figures withdrawn; the datasheet gives the 31.5-period floor
+     - those figures withdrawn; the datasheet gives the restore's start
+       in periods
      - datasheet section 7.3
      - no run; documents only
    * - XR4
      - over, asynchronous, set two state bits at QUALIFY's last edge; code
-       100 stopped the clock with hold high, leaving unity gain
+       100 stopped the clock with hold high
      - serious
-     - a two-flop synchroniser that every decision reads; unused codes
-       lead to HOLD or IDLE with run high
-     - sequencer_logic: placed codes and every register combination
+     - a two-flop synchroniser read by every decision; unused codes go to
+       HOLD or IDLE
+     - sequencer_logic
      - yes
    * - RV1
      - the reference's mismatch gives the tail current a sigma of 11.7%,

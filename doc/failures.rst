@@ -879,3 +879,64 @@ since hold forces out there; TRACK's first two edges read those zeros,
 and a persistent over leaves TRACK at its third edge instead of its
 first. The overload bench then restored every step once at all nine
 points.
+
+1.30 The window's latch set within one simulator step in IDLE
+-------------------------------------------------------------
+
+The mismatch record R12 (``make mismatch`` on commit 64ebcd1) gave one
+restore during the 2.5 mV sine of the swing bench, in sample 9 of 30 at
+ss_1v6_0c and 0 C, where that sample read 0.28% of THD and a shift of
+75.2 mV; the other 29 read 0.076 to 0.085% and 4.71 to 4.89 mV with no
+restore, as in R11. The sample's deck, rerun alone with the window's
+nodes saved, showed the cause. With the sequencer in IDLE and the clock
+stopped, out swung to 127 mV below ref, through the lower release
+threshold, and in one time step of 19.8 us inside fell from 1.6 V to 0
+while the latch went from reset to set: q from 0 to 1.41 V and qb from
+1.6 V to 0, with outside at 0 V throughout. Nothing in the circuit sets
+the latch without outside: q's pull-down on qb holds it low until qb
+falls, and qb falls only on outside or q. It is the failure of section
+1.28 in the state where the clamp does not act, IDLE before over rises.
+Once over had risen, the oscillator ran and the clamp made over follow
+out beyond a release threshold, which a 246 mV sine crosses every half
+period; the clock's edges happened to sample over high for a whole
+QUALIFY, and a restore followed.
+
+The same deck with the sequencer of commit bfcf01c (its Verilator model
+rebuilt, and the pin loads of that module, 23 and 46 fF) held the latch
+through the same crossing, inside falling over two time points and q
+staying at 0, and gave no restore. The logic does not reach the latch in
+IDLE with the clock stopped, so the difference is the time steps that
+the changed loads and events give, as in section 1.28, where the failure
+moved with rounding. The latch still holds its state by 10 nA loads
+against a few femtofarads in HOLD, TRACK and IDLE before over rises, and
+no change of the analog circuit was made here: the record stands with
+that sample's restore.
+
+1.31 The overload bench's time step shortened the oscillator's period
+---------------------------------------------------------------------
+
+The overload bench caps its time step at 150 us, which shortens the
+oscillator's period in the whole channel, so its recovery figures read
+short, most at ff_2v0_70c (datasheet, section 7.3). A copy of the bench
+with the 50 mV step at 0.4 s, run to 0.48 s at ff_2v0_70c and 70 C with
+the clock saved, gave these periods in QUALIFY against the clock bench's
+1.602 ms (run S4):
+
+===============  ==================  ===================
+step, method     period in QUALIFY   HOLD after the step
+===============  ==================  ===================
+150 us, Gear     1.349 to 1.350 ms   45.3 ms
+20 us, Gear      1.566 to 1.599 ms   53.0 ms
+5 us, Gear       1.597 to 1.602 ms   52.0 ms
+===============  ==================  ===================
+
+The bias lines (vbpc, vbn and vref) did not move from their values
+before the step, so the shortening is the integration's. At 5 us one
+clock pulse was a runt: the clock's latch went from one state towards
+the other within one time step with its inputs steady (q from 2.0 to
+0.63 V), clk fell to 0.21 V and rose again within about 10 ns, and the
+sequencer counted one edge more, so HOLD began one period early. The
+same copy run to 0.425 s with the trapezoidal rule gave 1.594 to
+1.600 ms and no runt, and with Gear again the same runt. The full bench
+with a 20 us cap, at 0, 27 and 70 C, gave periods 1 to 10% below the
+clock bench's, so its figures do not replace the withdrawn ones.

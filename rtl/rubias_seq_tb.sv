@@ -185,7 +185,8 @@ module rubias_seq_tb;
       compare("input change");
   end
 
-  // Restores are entries to HOLD from QUALIFY, never from a reset
+  // Restores are rises of hold outside a reset: entries to HOLD from
+  // QUALIFY, and the placed codes with hold high
   always @(posedge hold)
     if (rstn === 1'b1)
       restores++;

@@ -222,7 +222,10 @@ table marks these rows "schematic" because the configuration is of kind
 models. The core-alone row comes from `signoff run --release
 signoff/rubias_bias.toml` on commit f68afb7 (R2), and the gain's mismatch
 sigma from `make mismatch` on commit 3f006c0 (R3); the restore's rows are
-in the datasheet's section 7.
+in the datasheet's section 7. On commit 64ebcd1, whose sequencer reads
+over through a synchroniser, the channel and startup benches at the three
+corners (`signoff sim`, run S4 of the datasheet) gave the table's
+transient gain, power and reference settling to the printed digit.
 
 | row | limit | tt_1v8_27c, 27 C | worst, where | mismatch spread | source, run |
 |---|---|---|---|---|---|
@@ -242,10 +245,13 @@ in the datasheet's section 7.
 | model against .noise, integrated noise (stretch) | within 1 dB | 0.05 dB | 0.05 dB at ff_2v0_70c | | model, R10 |
 
 The mismatch spread of every bench figure is in doc/mismatch.rst, written by
-`make mismatch`. Its latest record (R11, commit 1a1d4d5, 2529 s) ran the
-netlists and settings of R10: over 30 samples at ss_1v6_0c and 0 C the
-2.5 mV sine fired no restore, and each step of the overload bench fired
-exactly one, the longest recovering in 63 to 72 ms. The shortest benches
+`make mismatch`. Its latest record (R12, commit 64ebcd1, 3076 s) ran the
+netlists and settings of R10 with the sequencer's synchroniser: over 30
+samples at ss_1v6_0c and 0 C each step of the overload bench fired
+exactly one restore, the longest recovering in 67 to 76 ms, and the
+2.5 mV sine fired none in 29 samples and one in the 30th, where the
+window's latch set within one simulator step in IDLE with no trip (Rubias
+design failures, section 1.30). The shortest benches
 were also run on the schematic at the
 supply and temperature crossings that the sign-off corners leave out, with
 the saturation margins of the core's devices (`make crossing`, in
