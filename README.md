@@ -278,7 +278,9 @@ HOME, alone on the machine, it passed in 1150 s (19 minutes) on 8 cores:
 `signoff run signoff/rubias.toml` ended in SIGNOFF OPEN, with only the rows
 of signoff/pending failing, and `signoff run signoff/rubias_bias.toml` in
 SIGNOFF PASS. Its spec stage took 653 s and its seven planted faults
-458 s. Earlier clean runs took 2293 s on commit c9e7c97 and 2616 s on
+458 s. The clean run on commit 17a80af, whose sequencer synchronises
+over, ended with the same verdicts in 1646 s (spec stage 962 s, faults
+636 s); why it took longer was not looked into. Earlier clean runs took 2293 s on commit c9e7c97 and 2616 s on
 commit b7cc204, with the overload bench on the trapezoidal rule. That is
 still about twice the 10 minutes that CI should take. Most of it is the
 overload bench: a 2.8 s transient with the oscillator running must resolve
