@@ -865,7 +865,9 @@ constraints declare over asynchronous instead of giving it an input
 delay. The bench's reference model decides on the two-edge copy, and the
 bench also places every combination of the state register and both
 synchroniser flip-flops, with over low and with over high until HOLD,
-and requires IDLE with the clock stopped and run high until then.
+and requires IDLE with the clock stopped and run high until then. The
+sweep holds the unused codes placed with over low, which the bench first
+ran as checks of their own, on the old module.
 
 The first cut sampled over in HOLD as well. The overload bench on it read
 600 ms for every step at tt_1v8_27c and ss_1v6_0c at 27 C, with the rest

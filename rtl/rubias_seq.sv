@@ -96,8 +96,8 @@ module rubias_seq #(
           count_next = '0;
         end
 
-      // An over seen at the last edge of TRACK still wins, since the
-      // restore has not held the output.
+      // A copy of over read at the last edge of TRACK still wins, since
+      // the restore has not held the output.
       TRACK:
         if (over_sync) begin
           state_next = QUALIFY;

@@ -19,9 +19,6 @@ module rubias_seq_tb;
   localparam real OUTER = 0.375;
   localparam real INNER = 0.125;
 
-  // The state codes that no decision of the sequencer should reach
-  localparam logic [11:0] UNUSED = {3'b100, 3'b010, 3'b110, 3'b111};
-
   logic clk  = 1'b0;
   logic rstn;
   logic over = 1'b0;
@@ -293,9 +290,8 @@ module rubias_seq_tb;
   endtask
 
   // ---------------------------------------------------------------- cases
-  int         cycles;
-  int         earlier;
-  logic [2:0] code;
+  int cycles;
+  int earlier;
 
   initial begin
     $timeformat(-3, 3, " ms", 12);
@@ -533,24 +529,15 @@ module rubias_seq_tb;
     over = 1'b0;
     expect_sequence_from_hold("over after a finished TRACK");
 
-    // Unused codes placed with over low and the clock stopped in IDLE
-    for (int i = 3; i >= 0; i--) begin
-      code = UNUSED[3 * i +: 3];
-      reset_pulse(PERIOD);
-      expect_sequence($sformatf("reset before code %b", code));
-      model_on = 1'b0;
-      dut.state = code;
-      from_placed(1'b0, $sformatf("code %b placed in IDLE", code));
-      model_on = 1'b1;
-    end
-
     // Both outcomes of a decision split between the state bits at
     // QUALIFY's last edge, with over falling just before it
     split_at_last_qualify(3'b100);
     split_at_last_qualify(3'b001);
 
-    // Every combination of the state register and the synchroniser, with
-    // over held low, and with over held high until HOLD
+    // Every combination of the state register and the synchroniser, placed
+    // with the clock stopped in IDLE, with over held low, and with over held
+    // high until HOLD; the unused codes 100, 010, 110 and 111 with both
+    // copies low and over low are among them
     for (int level = 0; level <= 1; level++)
       for (int regs = 0; regs < 32; regs++) begin
         reset_pulse(PERIOD);
